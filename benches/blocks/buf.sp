@@ -1,0 +1,36 @@
+* gomin_buf gain into the mixer load
+* ==============================================================================
+* buf.sp    Follower gain into 200 fF at 2.44 GHz
+* ==============================================================================
+.include ../../spice/gomin.spice
+.param vdd=1.2
+
+* supply, cascode gate and reference
+Vdd    vdd    0      {vdd}
+Vcasc  casc   0      {vdd}
+Iref   vdd    iref   100u
+
+* replica sets the sink gate, as through the closed vbn switch
+Xbias  iref   casc   vfilt  gate   0      gomin_bias
+Cgate  gate   0      4p
+
+* tank node at vdd, AC drive
+Vin    in     0      dc {vdd} ac 1
+Cload  out    0      200f
+
+Xbuf   in     out    iref   vdd    0      gomin_buf
+
+.control
+set num_threads=1
+op
+let out_v = v(out)
+let supply_ma = -i(vdd)*1e3
+print out_v
+print supply_ma
+ac lin 1 2.44e9 2.44e9
+let gain = mag(v(out))
+let buf_gain_db = db(v(out))
+print gain
+print buf_gain_db
+.endc
+.end

@@ -1,0 +1,29 @@
+* gomin noise figure at 2.44 GHz
+* ==============================================================================
+* noise.sp    Noise figure of the macro from .noise
+* ==============================================================================
+.include ../spice/gomin.spice
+.param vdd=1.2
+
+* supply, reference and enable
+Vdd    vdd    0      {vdd}
+Iref   vdd    iref   100u
+Ven    enp    0      {vdd}
+Ren    enp    en     1k
+
+* 50 ohm port, noiseless; its 290 K noise is added from the transfer
+Vsrc   src    0      dc 0 ac 1
+Rsrc   src    rfin   50 noisy=0
+Cload  rfout  0      200f
+
+Xdut   rfin   rfout  en     iref   vdd    0      gomin
+
+.control
+set num_threads=1
+noise v(rfout) vsrc lin 5 2.42e9 2.46e9
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,30 @@
+* gomin active supply power
+* ==============================================================================
+* power.sp    Active supply power, enabled, no tone
+* ==============================================================================
+.include ../spice/gomin.spice
+.param vdd=1.2
+
+* supply and the reference, on from the start
+Vdd    vdd    0      {vdd}
+Iref   vdd    iref   100u
+
+* enable through 1 kohm with 100 ps edges
+Ven    enp    0      pulse(0 {vdd} 20n 100p 100p 1 2)
+Ren    enp    en     1k
+
+* quiet 50 ohm port and the mixer load
+Rsrc   rfin   0      50
+Cload  rfout  0      200f
+
+Xdut   rfin   rfout  en     iref   vdd    0      gomin
+
+.control
+set num_threads=1
+tran 0.2n 1.2u
+let pdd = -v(vdd)*i(vdd)
+meas tran power_w avg pdd from=1.1u to=1.2u
+let power_mw = power_w*1e3
+print power_mw
+.endc
+.end

@@ -1,0 +1,55 @@
+* gomin gain, input match and stability
+* ==============================================================================
+* sp.sp    Gain, S11 and Rollett K of the macro
+* ==============================================================================
+.include ../spice/gomin.spice
+.param vdd=1.2
+
+* supply, reference and enable
+Vdd    vdd    0      {vdd}
+Iref   vdd    iref   100u
+Ven    enp    0      {vdd}
+Ren    enp    en     1k
+
+* 50 ohm port and the mixer load
+Vsrc   src    0      dc 0 ac 1
+Rsrc   src    rfin   50
+Cload  rfout  0      200f
+
+* current drives for the Z matrix, open during the gain run
+Iport1 0      rfin   dc 0 ac 0
+Iport2 0      rfout  dc 0 ac 0
+
+Xdut   rfin   rfout  en     iref   vdd    0      gomin
+
+.control
+set num_threads=1
+
+* gain and match, incident wave is half the 1 V EMF
+ac lin 81 2.40e9 2.48e9
+let gain = db(v(rfout)/0.5)
+let s11 = db(2*v(rfin)-1)
+meas ac gain_db find gain at=2.44e9
+meas ac s11_db max s11 from=2.40e9 to=2.48e9
+
+* Z matrix with the port source silent
+alter @vsrc[acmag] = 0
+alter @iport1[acmag] = 1
+ac dec 20 0.1e9 10e9
+alter @iport1[acmag] = 0
+alter @iport2[acmag] = 1
+ac dec 20 0.1e9 10e9
+
+let re_z11 = real(ac2.v(rfin))
+let im_z11 = imag(ac2.v(rfin))
+let re_z21 = real(ac2.v(rfout))
+let im_z21 = imag(ac2.v(rfout))
+let re_z12 = real(ac3.v(rfin))
+let im_z12 = imag(ac3.v(rfin))
+let re_z22 = real(ac3.v(rfout))
+let im_z22 = imag(ac3.v(rfout))
+set wr_singlescale
+set wr_vecnames
+wrdata zparams.txt re_z11 im_z11 re_z21 im_z21 re_z12 im_z12 re_z22 im_z22
+.endc
+.end

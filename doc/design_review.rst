@@ -1,0 +1,136 @@
+.. ==============================================================================
+.. design_review.rst    GOMIN plan review findings and their cover
+.. ==============================================================================
+
+GOMIN design review
+===================
+
+1. Plan review
+--------------
+
+The plan was read against the specification, the locked limits and the kit
+notes before design work. Cases were worked from the kit's model files, and
+findings 1 and 4 were confirmed with short ngspice runs of a bare device and a
+bare resistor. The table below lists each failing case, its severity, the
+fix in the design and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The rfmode=1 model adds a fixed 40 ohm of gate resistance to every
+       instance. One wide device reads 43 to 50 ohm at the gate whatever its
+       fingers, which puts NF near 4.2 dB at tt.
+     - serious
+     - M1 and the replica are separate one-finger instances, and the noise
+       tool takes R_G as 40/K plus the distributed term.
+     - Block bench ``lna_block`` (Re(Z11) of the M1 array against the tool's
+       R_G) and the ``nf`` row at every corner.
+   * - 2
+     - An extracted core could lose the RF gate network where one instance
+       holds many fingers.
+     - serious
+     - One-finger instances, so schematic and extraction hold the same
+       devices.
+     - Not built yet. The core is drawn in the next phase, and the comparison
+       of extracted and schematic Re(Z11) and Im(Y11)/omega is listed in
+       ``signoff/pending``.
+   * - 3
+     - A port on rfout used for K also loads the gain run with 50 ohm, so a
+       true 15 dB reads 9.8 dB.
+     - serious
+     - ``gain_db`` is read with rfout loaded by 200 fF alone. K comes from an
+       open-circuit Z matrix taken with current drives that are silent in the
+       gain run, with the bench's terminations taken out.
+     - ``tests/test_twoport.py`` (RC network of known K) and the ``sp`` bench
+       against the ``wake`` bench's ``tran_gain_db`` at tt.
+   * - 4
+     - ngspice ignores a resistor's instance temp for its noise, so NF reads
+       0.4 dB high at ss_hot and low at ss_cold.
+     - serious
+     - The source resistor is noiseless and its 290 K noise is added from the
+       bench's own transfer.
+     - ``tests/test_noisefigure.py`` (attenuator at -40 and 85 C against
+       F = 1 + (L - 1) T / 290).
+   * - 5
+     - Lg of 5 nH does not resonate the input loop when Cb is small, so S11
+       sits near -6 dB.
+     - serious
+     - Cb of 3 pF and Cex raise the loop capacitance, and Lg comes from the
+       whole loop.
+     - The ``s11`` and ``nf`` rows at every corner, and ``runs/ic_sweep.md``.
+   * - 6
+     - NMOS fast-charge switches stall near 0.4 V at ss_cold, and the residue
+       then decays with Rf (Cf + Cb + Ct).
+     - serious
+     - Transmission gates with R_on C under 3 ns at ss_cold, and Rf near
+       20 kohm.
+     - Block bench ``wake_block`` (V(vfilt) - V(iref) at the fall of fc) and
+       the ``wake`` row at every corner.
+   * - 7
+     - A short sleep discharges the bias while the one-shot's timing node is
+       still above its trip point, so the re-enable gets no pulse.
+     - serious
+     - The timing node is reset by a strong device, and the bias pulls are
+       weak.
+     - The ``wake`` bench (sleeps of 3, 20 and 200 ns) and block bench
+       ``wake_block`` (sleeps of 1 and 10 ns and a 1 ns glitch).
+   * - 8
+     - The pulse is timed open-loop, so an iref 50 ns late or a vdd ramp under
+       a high en spends it before the bias can use it.
+     - minor
+     - vdd and iref must be valid no later than en rises.
+     - Not run yet. The crossing runs with iref 20 ns late and a 1 us vdd ramp
+       are listed in ``signoff/pending``.
+   * - 9
+     - A loaded Q of 6 does not hold a 10% capacitance shift within 1 dB of
+       gain, and the gain was referred to the EMF.
+     - minor
+     - Loaded Q near 5 from an rppd across the load, and gain referred to the
+       incident wave.
+     - The ``gain`` row at every corner, with wcs and bcs capacitors.
+   * - 10
+     - Rb of 5 kohm adds 0.057 to F, and later stages were under-budgeted.
+     - minor
+     - Rb of 15 kohm or more, and later stages at 0.10 in linear F.
+     - The ``nf`` row and the noise contributions in ``runs/ic_sweep.md``.
+   * - 11
+     - The wake transient dominates CI time.
+     - minor
+     - The run ends by 2.5 us and saves only rfout and en.
+     - ``.ci/run`` prints its run time.
+
+2. Second review of the plan
+----------------------------
+
+A second reading of the plan and the specification, with no simulation, gave
+the case below. It held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The wake row compares the envelope with a "settled" value that the plan
+       does not define. Taken at the end of a 300 ns interval, a gain still
+       2.5 dB low at 250 ns and 1.8 dB low at 300 ns reads as a 0.7 dB error
+       and passes. The block bench compares vfilt with iref while the closed
+       switches hold them together, so both can be short of final together.
+     - serious
+     - The last enabled interval of the ``wake`` bench lasts over 1 us, and
+       the settled envelope of every interval is the mean over the final
+       100 ns of that last interval. The block bench also compares vfilt and
+       gate at the end of a first interval with their own final values.
+     - ``tests/test_envelope.py`` (a slow interval first and last) and block
+       bench ``wake_block``.

@@ -1,0 +1,278 @@
+# ==============================================================================
+# envelope.py    Wake envelope, settled gain and wake time
+# ==============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+PERIOD_POINTS = 32
+WINDOW_PERIODS = 4
+COARSEST_STEP_PERIODS = 1 / 8
+LAST_INTERVAL_MINIMUM = 1e-6
+WAKE_LIMIT_DB = 1.0
+
+
+class PostError(Exception):
+    pass
+
+
+# ==============================================================================
+# wrdata reader
+# ==============================================================================
+
+def input_path(name):
+    path = Path(name)
+    if not path.is_absolute():
+        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
+    return path
+
+
+def failure_message(program, name, error):
+    message = str(error)
+    if not message.startswith(str(input_path(name))):
+        message = f"{input_path(name)}: {message}"
+    return f"{program}: {message}"
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def parse_rows(path, lines, header):
+    # The slow loop runs only to name a bad field.
+    width = len(header)
+    for number, line in enumerate(lines, start=2):
+        count = len(line.split())
+        if count == 0:
+            raise PostError(f"{path}: line {number} is blank inside the data")
+        if count != width:
+            raise PostError(f"{path}: line {number} has {count} fields, "
+                            f"the header has {width}")
+    try:
+        table = np.array(" ".join(lines).split(), dtype=float)
+    except ValueError:
+        table = None
+    if table is not None and np.isfinite(table).all():
+        return table.reshape(len(lines), width)
+
+    for number, line in enumerate(lines, start=2):
+        for column, field in enumerate(line.split(), start=1):
+            place = f"{path}: line {number}, column {column} ({header[column - 1]})"
+            try:
+                value = float(field)
+            except ValueError:
+                raise PostError(f"{place}: '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise PostError(f"{place}: '{field}' is not finite")
+    raise PostError(f"{path}: unreadable data")
+
+
+def read_wrdata(name, columns):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
+    path = input_path(name)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or error
+        raise PostError(f"{path}: cannot be read ({reason})") from None
+
+    lines = text.rstrip().splitlines()
+    if not lines:
+        raise PostError(f"{path}: empty file")
+    header = lines[0].split()
+    if any(is_number(field) for field in header):
+        raise PostError(f"{path}: line 1 is not a header of vector names "
+                        f"(wr_vecnames not set?)")
+    for wanted in columns:
+        if wanted not in header:
+            raise PostError(f"{path}: no column '{wanted}' in the header "
+                            f"({' '.join(header)})")
+        if header.count(wanted) > 1:
+            raise PostError(f"{path}: column '{wanted}' appears twice "
+                            f"(a complex vector? write its real and "
+                            f"imaginary parts)")
+    if len(lines) < 2:
+        raise PostError(f"{path}: header line but no data")
+
+    table = parse_rows(path, lines[1:], header)
+    return {wanted: table[:, header.index(wanted)] for wanted in columns}
+
+
+# ==============================================================================
+# Edges and intervals of en
+# ==============================================================================
+
+def crossing_time(time, signal, index, threshold):
+    before, after = index - 1, index
+    fraction = (threshold - signal[before]) / (signal[after] - signal[before])
+    return time[before] + fraction * (time[after] - time[before])
+
+
+def enabled_intervals(time, enable):
+    threshold = 0.5 * enable.max()
+    high = enable >= threshold
+    change = np.flatnonzero(high[1:] != high[:-1]) + 1
+    rises = [crossing_time(time, enable, i, threshold) for i in change if high[i]]
+    falls = [crossing_time(time, enable, i, threshold) for i in change if not high[i]]
+
+    intervals = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        intervals.append((rise, later[0] if later else time[-1]))
+    return intervals
+
+
+# ==============================================================================
+# I/Q demodulation at the carrier
+# ==============================================================================
+
+def demodulate(time, signal, carrier):
+    step = 1 / (carrier * PERIOD_POINTS)
+    width = PERIOD_POINTS * WINDOW_PERIODS
+    count = int((time[-1] - time[0]) / step) + 1
+    if count < width:
+        raise PostError("record is shorter than the averaging window")
+
+    # The phase runs from the exact grid index, so every window holds whole periods.
+    index = np.arange(count)
+    grid = time[0] + step * index
+    samples = CubicSpline(time, signal)(grid)
+    phase = 2 * np.pi * (index % PERIOD_POINTS) / PERIOD_POINTS
+
+    kernel = np.full(width, 1 / width)
+    in_phase = np.convolve(samples * np.cos(phase), kernel, mode="valid")
+    quadrature = np.convolve(samples * np.sin(phase), kernel, mode="valid")
+    centre = grid[:len(in_phase)] + 0.5 * (width - 1) * step
+    return centre, 2 * np.hypot(in_phase, quadrature), 0.5 * width * step
+
+
+# ==============================================================================
+# Wake figures
+# ==============================================================================
+
+def error_db(envelope, settled):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(envelope / settled)
+
+
+def wake_figures(time, output, enable, carrier, incident, settle, tail, warn):
+    step = np.diff(time)
+    if (step < 0).any():
+        row = np.flatnonzero(step < 0)[0] + 3
+        raise PostError(f"time decreases at data line {row}")
+
+    # A step below the nine digits of wrdata repeats a time, and the later row is kept.
+    keep = np.append(step > 0, True)
+    time, output, enable = time[keep], output[keep], enable[keep]
+    step = np.diff(time)
+    coarsest = int(np.argmax(step))
+    if step[coarsest] * carrier > COARSEST_STEP_PERIODS:
+        raise PostError(f"time step of {step[coarsest] * 1e12:.1f} ps at "
+                        f"{time[coarsest] * 1e9:.1f} ns is too coarse to "
+                        f"demodulate the carrier")
+
+    intervals = enabled_intervals(time, enable)
+    if not intervals:
+        raise PostError("en has no rising edge")
+    centre, envelope, half = demodulate(time, output, carrier)
+
+    # settled envelope from the last interval
+    last_rise, last_fall = intervals[-1]
+    if last_fall - last_rise < LAST_INTERVAL_MINIMUM:
+        raise PostError(f"last enabled interval lasts "
+                        f"{(last_fall - last_rise) * 1e9:.1f} ns, "
+                        f"shorter than 1 us")
+    end = last_fall - half
+    if end - tail < last_rise + half:
+        raise PostError("tail is longer than the last enabled interval")
+    window = (centre >= end - tail) & (centre <= end)
+    if not window.any():
+        raise PostError("no envelope samples in the settling tail")
+    settled = envelope[window].mean()
+    if settled <= 0:
+        raise PostError("settled envelope is zero")
+
+    # worst error and wake time over intervals
+    worst_db, wake = None, 0.0
+    for number, (rise, fall) in enumerate(intervals, start=1):
+        inside = (centre >= rise + half) & (centre <= fall - half)
+        if inside.any():
+            above = np.flatnonzero(np.abs(error_db(envelope[inside], settled))
+                                   > WAKE_LIMIT_DB)
+            if above.size:
+                wake = max(wake, centre[inside][above[-1]] - rise)
+
+        checked = (centre >= rise + settle) & (centre <= fall - half)
+        if fall - rise < settle + 2 * half or not checked.any():
+            warn(f"interval {number} at {rise * 1e9:.1f} ns lasts "
+                 f"{(fall - rise) * 1e9:.1f} ns, shorter than settle plus "
+                 f"window, skipped for wake_err_db")
+            continue
+        if (envelope[checked] <= 0).any():
+            raise PostError(f"envelope is zero in interval {number} after "
+                            f"settle")
+        interval_db = np.abs(error_db(envelope[checked], settled)).max()
+        worst_db = interval_db if worst_db is None else max(worst_db, interval_db)
+
+    if worst_db is None:
+        raise PostError("no interval is long enough for wake_err_db")
+    return {
+        "wake_err_db": worst_db,
+        "tran_gain_db": 20 * math.log10(settled / incident),
+        "wake_ns": wake * 1e9,
+        "interval_count": len(intervals),
+    }
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+def positive(text):
+    value = float(text)
+    if not value > 0 or not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a positive number")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gomin.envelope",
+                                     description="Wake bench envelope figures")
+    parser.add_argument("file")
+    parser.add_argument("--carrier", type=positive, required=True)
+    parser.add_argument("--incident", type=positive, required=True)
+    parser.add_argument("--settle", type=positive, default=250e-9)
+    parser.add_argument("--tail", type=positive, default=100e-9)
+    args = parser.parse_args(argv)
+
+    def warn(message):
+        print(f"gomin.envelope: {message}", file=sys.stderr)
+
+    try:
+        data = read_wrdata(args.file, ["time", "v(rfout)", "v(en)"])
+        figures = wake_figures(data["time"], data["v(rfout)"], data["v(en)"],
+                               args.carrier, args.incident, args.settle,
+                               args.tail, warn)
+    except PostError as error:
+        print(failure_message("gomin.envelope", args.file, error), file=sys.stderr)
+        return 1
+
+    print(f"wake_err_db = {figures['wake_err_db']:.6g}")
+    print(f"tran_gain_db = {figures['tran_gain_db']:.6g}")
+    print(f"wake_ns = {figures['wake_ns']:.6g}")
+    print(f"interval_count = {figures['interval_count']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+* ==============================================================================
+* gomin.spice    GOMIN macro top level, leaves and coils
+* ==============================================================================
+.include gomin_coil.spice
+.include ../build/xschem/gomin_lna.spice
+.include ../build/xschem/gomin_bias.spice
+.include ../build/xschem/gomin_wake.spice
+.include ../build/xschem/gomin_buf.spice
+
+.subckt gomin rfin rfout en iref vdd vss
+
+* Lumped coils, outside the drawn core
+XLg    rfin  gin   gomin_coil  l=4.5n
+XLs    src   vss   gomin_coil  l=1.45n
+XLd    vdd   drn   gomin_coil  l=5n
+
+* Leaf blocks
+Xlna   gin   gate  casc  src   drn   vdd   vss                     gomin_lna
+Xbias  iref  casc  vfilt gate  vss                                 gomin_bias
+Xwake  en    iref  casc  vfilt gate  vbn   rfout vdd   vss         gomin_wake
+Xbuf   drn   rfout vbn   vdd   vss                                 gomin_buf
+
+.ends gomin

@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gomin_buf    Source follower into the mixer} -400 -420 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
+C {opin.sym} -400 -260 0 0 {name=p2 lab=out}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=vbn}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=Mf l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="follower, gain 0.8 into 200 fF at 1.5 mA"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=out}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Ms[29:0] l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="sink, 30 units of the 50 uA replica unit for 1.5 mA"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 20 70 0 0 {name=l5 lab=out}
+C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X
+reason="output wiring to the macro edge"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=out}
+C {lab_pin.sym} 200 30 0 0 {name=l10 lab=vss}

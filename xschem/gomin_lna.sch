@@ -1,0 +1,90 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gomin_lna    Inductively degenerated cascode stage} -400 -420 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=gin}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=gate}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=casc}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=src}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=drn}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=M1[59:0] l=0.13u w=8u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
+reason="60 one-finger 8 um units, IC 1.4 near minimum F, 30 times the replica"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {lab_pin.sym} 20 170 0 0 {name=l1 lab=stack}
+C {lab_pin.sym} -20 200 0 0 {name=l2 lab=gate}
+C {lab_pin.sym} 20 230 0 0 {name=l3 lab=src}
+C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="cascode, width of M1, VDS of M1 above 0.35 V at ss"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=drn}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=casc}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=stack}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=Cb model=cap_cmim w=44.6e-6 l=44.6e-6 m=1 spiceprefix=X
+reason="DC block 3 pF, Cloop within 25% of Ct"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
+C {lab_pin.sym} -200 170 0 0 {name=l9 lab=gin}
+C {lab_pin.sym} -200 230 0 0 {name=l10 lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cex model=cap_cmim w=13.1e-6 l=13.1e-6 m=1 spiceprefix=X
+reason="259 fF, Ct 0.9 pF with the 641 fF of M1"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
+C {lab_pin.sym} 200 170 0 0 {name=l11 lab=gate}
+C {lab_pin.sym} 200 230 0 0 {name=l12 lab=src}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=Ctank model=cap_cmim w=21.35e-6 l=21.35e-6 m=1 spiceprefix=X
+reason="tank trim, resonates Ld at 2.44 GHz"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
+C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=drn}
+C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=vss}
+C {sg13g2_pr/rppd.sym} 350 -200 0 0 {name=Rp w=3e-6 l=6.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1
+reason="574 ohm, loaded Q near 5 with Ld"
+format="* @reason
+@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
+C {lab_pin.sym} 350 -230 0 0 {name=l15 lab=drn}
+C {lab_pin.sym} 350 -170 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Ccasc model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X
+reason="2 pF casc decap, charged in 5 ns"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
+C {lab_pin.sym} -200 -30 0 0 {name=l17 lab=casc}
+C {lab_pin.sym} -200 30 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X
+reason="gate wiring across 60 fingers"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 500 170 0 0 {name=l19 lab=gate}
+C {lab_pin.sym} 500 230 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X
+reason="source wiring to Ls"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 600 170 0 0 {name=l21 lab=src}
+C {lab_pin.sym} 600 230 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X
+reason="drain wiring to Ld and buffer"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 500 -230 0 0 {name=l23 lab=drn}
+C {lab_pin.sym} 500 -170 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X
+reason="input wiring to Lg"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 600 -230 0 0 {name=l25 lab=gin}
+C {lab_pin.sym} 600 -170 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=Cw5 model=cparasitic C=15f spiceprefix=X
+reason="M1 to M2 junction wiring"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 700 -230 0 0 {name=l27 lab=stack}
+C {lab_pin.sym} 700 -170 0 0 {name=l28 lab=vss}
