@@ -21,9 +21,9 @@ Xdut   rfin   rfout  en     iref   vdd    0      gomin
 
 .control
 set num_threads=1
-tran 0.2n 1.2u
+tran 0.2n 600n
 let pdd = -v(vdd)*i(vdd)
-meas tran power_w avg pdd from=1.1u to=1.2u
+meas tran power_w avg pdd from=500n to=600n
 let power_mw = power_w*1e3
 print power_mw
 .endc

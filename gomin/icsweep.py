@@ -22,6 +22,8 @@ from gomin import noise, sweep
 
 FREQUENCY         = 2.44e9
 DRAIN_CURRENT     = 3.0e-3
+REFERENCE_CURRENT = 100e-6
+MIRROR_RATIO      = round(DRAIN_CURRENT / REFERENCE_CURRENT)
 SOURCE_RESISTANCE = 50.0
 DRAIN_VOLTAGE     = 0.6
 LENGTH_UM         = 0.13
@@ -589,7 +591,7 @@ gamma comes from a .noise run of the drain current into an AC short at 2.44 GHz.
 
 IC is ID / Ispec. The specific current is fitted to the gm/ID curve with the EKV relation gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC)). n is taken from the highest gm UT / ID in weak inversion, and the fit uses the points whose own estimate lies between IC 0.1 and 10.
 
-Each row is scaled to K = {DRAIN_CURRENT * 1e3:g} mA / ID instances (gm and Cgs times K, rg over K), and the bare stage F is taken from eq. 32 of "Low-power radio design for the IoT, Exercise 6" (C. Enz) with Rs = {SOURCE_RESISTANCE:g} ohm at 2.44 GHz. The minimum is placed by a parabola in log IC through the lowest row and its two neighbours. The design then rounds K to an integer and moves IC so that K units carry {DRAIN_CURRENT * 1e3:g} mA.
+Each row is scaled to K = {DRAIN_CURRENT * 1e3:g} mA / ID instances (gm and Cgs times K, rg over K), and the bare stage F is taken from eq. 32 of "Low-power radio design for the IoT, Exercise 6" (C. Enz) with Rs = {SOURCE_RESISTANCE:g} ohm at 2.44 GHz. The minimum is placed by a parabola in log IC through the lowest row and its two neighbours. The design then rounds K to the nearest multiple of the mirror ratio {MIRROR_RATIO}, so that the replica at the {REFERENCE_CURRENT * 1e6:g} uA reference is made of whole units, and moves IC so that K units carry {DRAIN_CURRENT * 1e3:g} mA.
 
 ## 3. Finger widths
 
@@ -662,8 +664,8 @@ def run(out, record, figure, simulator="ngspice", jobs=2):
                     os.path.join(out, "device_table.csv"))
     best = results[chosen.width_um]
 
-    # integer design point
-    fingers = best.fingers_integer
+    # whole replica units at the reference current
+    fingers = max(1, round(best.fingers / MIRROR_RATIO)) * MIRROR_RATIO
     per_finger = DRAIN_CURRENT / fingers
     point = {name: at_current(chosen, per_finger, getattr(chosen, name))
              for name in ("vgs", "ic", "gm", "cgs", "rg", "gamma", "rg_noise", "gate_noise")}

@@ -18,6 +18,6 @@ XLd    vdd   drn   gomin_coil  l=5n
 Xlna   gin   gate  casc  src   drn   vdd   vss                     gomin_lna
 Xbias  iref  casc  vfilt gate  vss                                 gomin_bias
 Xwake  en    iref  casc  vfilt gate  vbn   rfout vdd   vss         gomin_wake
-Xbuf   drn   rfout vbn   vdd   vss                                 gomin_buf
+Xbuf   drn   rfout vbn   casc  vdd   vss                           gomin_buf
 
 .ends gomin

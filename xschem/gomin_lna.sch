@@ -1,10 +1,13 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ==============================================================================
+* gomin_lna.sch    Inductively degenerated cascode stage
+* ==============================================================================
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {gomin_lna    Inductively degenerated cascode stage} -400 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=gin}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=gate}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=casc}
@@ -13,7 +16,7 @@ C {iopin.sym} -400 -140 0 0 {name=p5 lab=drn}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=M1[59:0] l=0.13u w=8u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
-reason="60 one-finger 8 um units, IC 1.4 near minimum F, 30 times the replica"
+reason="60 one-finger 8 um units, IC 1.39 at minimum F (IC sweep record, section 4), 30 replica units"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=stack}
@@ -21,27 +24,27 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 lab=gate}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=src}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="cascode, width of M1, VDS of M1 above 0.35 V at ss"
+reason="cascode 128 um, small drain load, M1 VDS above 0.3 V at ss"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=drn}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=casc}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=stack}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=Cb model=cap_cmim w=44.6e-6 l=44.6e-6 m=1 spiceprefix=X
-reason="DC block 3 pF, Cloop within 25% of Ct"
+C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=Cb model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X
+reason="3 pF DC block, Cloop 0.69 pF with Ct (IC sweep record, section 5)"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} -200 170 0 0 {name=l9 lab=gin}
 C {lab_pin.sym} -200 230 0 0 {name=l10 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cex model=cap_cmim w=13.1e-6 l=13.1e-6 m=1 spiceprefix=X
-reason="259 fF, Ct 0.9 pF with the 641 fF of M1"
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cex model=cap_cmim w=12.87e-6 l=12.87e-6 m=1 spiceprefix=X
+reason="250 fF, Ct 0.9 pF with the 649 fF of M1 (IC sweep record, section 5)"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} 200 170 0 0 {name=l11 lab=gate}
 C {lab_pin.sym} 200 230 0 0 {name=l12 lab=src}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=Ctank model=cap_cmim w=21.35e-6 l=21.35e-6 m=1 spiceprefix=X
-reason="tank trim, resonates Ld at 2.44 GHz"
+reason="0.68 pF trim, resonates 5 nH Ld at 2.44 GHz"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=drn}

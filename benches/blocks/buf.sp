@@ -18,7 +18,7 @@ Cgate  gate   0      4p
 Vin    in     0      dc {vdd} ac 1
 Cload  out    0      200f
 
-Xbuf   in     out    iref   vdd    0      gomin_buf
+Xbuf   in     out    iref   casc   vdd    0      gomin_buf
 
 .control
 set num_threads=1

@@ -5,11 +5,11 @@
 .include ../../spice/gomin.spice
 .param vdd=1.2
 
-* noise tool's R_G for the chosen array, from the IC sweep record
-.param rg_tool=3.0
+* noise tool's R_G for the chosen array, IC sweep record section 4
+.csparam rg_tool=1.447
 
 * copy of what sits across the M1 gates: Cex, gate wiring, Cb into gin wiring
-.param cex_w=21.4e-6 cex_l=21.4e-6
+.param cex_w=12.87e-6 cex_l=12.87e-6
 Vcopy  copy   0      dc 0 ac 1
 Xcex   copy   0      cap_cmim w={cex_w} l={cex_l}
 Xwire  copy   0      cparasitic C=30f
@@ -29,15 +29,52 @@ XLd    vdd    drn    gomin_coil l=5n
 
 Xlna   gin    gate   casc   0      drn    vdd    0      gomin_lna
 
+* bare copy of the M1 array, drain at AC ground, as the noise tool sees it
+Varray adrive 0      dc 0 ac 1
+Carray adrive agate  1
+Radc   gate_dc agate 1meg
+Vadrn  adrain 0      0.55
+Xarray adrain agate m1copy
+
+* 60 one-finger units as 15 groups of 4, each its own instance
+.subckt m1unit4 d g
+XU1    d      g      0      0      sg13_lv_nmos w=8u l=0.13u ng=1 rfmode=1
+XU2    d      g      0      0      sg13_lv_nmos w=8u l=0.13u ng=1 rfmode=1
+XU3    d      g      0      0      sg13_lv_nmos w=8u l=0.13u ng=1 rfmode=1
+XU4    d      g      0      0      sg13_lv_nmos w=8u l=0.13u ng=1 rfmode=1
+.ends m1unit4
+.subckt m1copy d g
+XG1    d g m1unit4
+XG2    d g m1unit4
+XG3    d g m1unit4
+XG4    d g m1unit4
+XG5    d g m1unit4
+XG6    d g m1unit4
+XG7    d g m1unit4
+XG8    d g m1unit4
+XG9    d g m1unit4
+XG10   d g m1unit4
+XG11   d g m1unit4
+XG12   d g m1unit4
+XG13   d g m1unit4
+XG14   d g m1unit4
+XG15   d g m1unit4
+.ends m1copy
+
 .control
 set num_threads=1
 ac lin 1 2.44e9 2.44e9
 let y11 = i(vcopy) - i(vgate)
-let rg_ohm = real(1/y11)
-let cgg_ff = imag(y11)/(2*pi*2.44e9)*1e15
-let rg_error_pct = 100*(rg_ohm - rg_tool)/rg_tool
-print rg_ohm
-print cgg_ff
+let rg_circuit_ohm = real(1/y11)
+let cgg_circuit_ff = imag(y11)/(2*pi*2.44e9)*1e15
+let yarray = -i(varray)
+let rg_array_ohm = real(1/yarray)
+let cgg_array_ff = imag(yarray)/(2*pi*2.44e9)*1e15
+let rg_error_pct = 100*(rg_array_ohm - rg_tool)/rg_tool
+print rg_circuit_ohm
+print cgg_circuit_ff
+print rg_array_ohm
+print cgg_array_ff
 print rg_error_pct
 .endc
 .end

@@ -1,0 +1,41 @@
+* gomin_bias mirror ratio into the M1 array
+* ==============================================================================
+* bias.sp    Replica mirror error against the M1 array current
+* ==============================================================================
+.include ../../spice/gomin.spice
+.param vdd=1.2
+
+* M1 units in gomin_lna and replica units in gomin_bias
+.csparam k_units=60
+.csparam n_rep=2
+
+* supply, cascode gate as driven by gomin_wake, reference
+Vdd    vdd    0      {vdd}
+Vcasc  casc   0      {vdd}
+Iref   vdd    iref   100u
+
+* input port and coils as in the macro, source current sensed below Ls
+Rsrc   rfin   0      50
+XLg    rfin   gin    gomin_coil  l=4.5n
+XLs    src    ssense gomin_coil  l=1.45n
+Vsense ssense 0      0
+XLd    vdd    drn    gomin_coil  l=5n
+
+Xbias  iref   casc   vfilt  gate   0      gomin_bias
+Xlna   gin    gate   casc   src    drn    vdd    0      gomin_lna
+
+.control
+set num_threads=1
+op
+let m1_ma = i(vsense)*1e3
+let mirror_error_pct = 100*(i(vsense)/(k_units/n_rep*100u) - 1)
+let iref_v = v(iref)
+let replica_vds = v(xbias.rdrain)
+let m1_vds = v(xlna.stack) - v(src)
+print m1_ma
+print mirror_error_pct
+print iref_v
+print replica_vds
+print m1_vds
+.endc
+.end

@@ -1,0 +1,113 @@
+* gomin_wake fast-charge pulse, settling and short sleeps
+* ==============================================================================
+* wake.sp    One-shot pulse, bias settling and re-arm after sleeps
+* ==============================================================================
+.include ../../spice/gomin.spice
+.param vdd=1.2
+
+* supply
+Vdd    vdd    0      {vdd}
+
+* enable through 1 kohm with 100 ps edges: first interval, 1 ns sleep,
+* 10 ns sleep, long sleep holding a 1 ns glitch, then a 1.1 us last interval
+Ven    enp    0      pwl(0 0 50n 0 50.1n {vdd} 400n {vdd} 400.1n 0 401n 0 401.1n {vdd}
++                        750n {vdd} 750.1n 0 760n 0 760.1n {vdd} 1100n {vdd} 1100.1n 0
++                        1250n 0 1250.1n {vdd} 1251n {vdd} 1251.1n 0 1500n 0 1500.1n {vdd})
+Ren    enp    en     1k
+
+* reference follows en
+Iref   vdd    iref   pwl(0 0 50n 0 50.1n 100u 400n 100u 400.1n 0 401n 0 401.1n 100u
++                        750n 100u 750.1n 0 760n 0 760.1n 100u 1100n 100u 1100.1n 0
++                        1250n 0 1250.1n 100u 1251n 100u 1251.1n 0 1500n 0 1500.1n 100u)
+
+* quiet 50 ohm port and the mixer load
+Rsrc   rfin   0      50
+Cload  rfout  0      200f
+
+X1     rfin   rfout  en     iref   vdd    0      gomin
+
+.control
+set num_threads=1
+save v(vdd) v(en) v(iref) v(x1.xwake.fc) v(x1.xwake.ts) v(x1.vfilt) v(x1.gate) v(x1.casc)
+tran 0.1n 2600n 0 0.5n
+
+let half = v(vdd)[0]/2
+let tenth = v(vdd)[0]/10
+let ninety = 0.9*v(vdd)[0]
+let dvfilt = v(x1.vfilt) - v(iref)
+let dgate = v(x1.gate) - v(iref)
+
+* pulse end after each rising en
+meas tran fc_s   trig v(en) val=$&half rise=1 td=40n    targ v(x1.xwake.fc) val=$&half fall=1 td=40n
+meas tran fc1_s  trig v(en) val=$&half rise=1 td=400.5n targ v(x1.xwake.fc) val=$&half fall=1 td=400.5n
+meas tran fc10_s trig v(en) val=$&half rise=1 td=755n   targ v(x1.xwake.fc) val=$&half fall=1 td=755n
+meas tran fcg_s  trig v(en) val=$&half rise=1 td=1200n  targ v(x1.xwake.fc) val=$&half fall=1 td=1200n
+meas tran fcl_s  trig v(en) val=$&half rise=1 td=1400n  targ v(x1.xwake.fc) val=$&half fall=1 td=1400n
+
+* The fall of fc is read 2 ns before its midpoint, while every switch still
+* conducts. The injection is the step from there to 5 ns after fc is low.
+meas tran t_mid  when v(x1.xwake.fc)=$&half fall=1 td=40n
+meas tran t_mid_last when v(x1.xwake.fc)=$&half fall=1 td=1400n
+meas tran t_low  when v(x1.xwake.fc)=$&tenth fall=1 td=40n
+let t_fall = t_mid - 2n
+let t_fall_last = t_mid_last - 2n
+let t_late = t_low + 5n
+meas tran dvfilt_v  find dvfilt at=$&t_fall
+meas tran dgate_v   find dgate  at=$&t_fall
+meas tran dvfilt5_v find dvfilt at=$&t_late
+meas tran dgate5_v  find dgate  at=$&t_late
+meas tran dgatel_v  find dgate  at=$&t_fall_last
+
+* slow residue, end of the first interval against the end of the last
+meas tran vfilt_first find v(x1.vfilt) at=399n
+meas tran gate_first  find v(x1.gate)  at=399n
+meas tran vfilt_final find v(x1.vfilt) at=2599n
+meas tran gate_final  find v(x1.gate)  at=2599n
+
+* power-down pulls, gate and vfilt to 1/e after the fall at 1100 ns
+meas tran gate_off  find v(x1.gate)  at=1100n
+meas tran vfilt_off find v(x1.vfilt) at=1100n
+let gate_e = gate_off/exp(1)
+let vfilt_e = vfilt_off/exp(1)
+meas tran gate_pull_s  trig v(en) val=$&half fall=1 td=1050n targ v(x1.gate)  val=$&gate_e  fall=1 td=1050n
+meas tran vfilt_pull_s trig v(en) val=$&half fall=1 td=1050n targ v(x1.vfilt) val=$&vfilt_e fall=1 td=1050n
+
+* casc rise and timing node reset
+meas tran casc_s  trig v(en) val=$&half rise=1 td=40n  targ v(x1.casc) val=$&ninety rise=1 td=40n
+meas tran reset_s trig v(en) val=$&half fall=1 td=300n targ v(x1.xwake.ts) val=$&tenth fall=1 td=300n
+
+let fc_ns = fc_s*1e9
+let fc1_ns = fc1_s*1e9
+let fc10_ns = fc10_s*1e9
+let fc_glitch_ns = fcg_s*1e9
+let fc_last_ns = fcl_s*1e9
+let vfilt_at_fall_mv = dvfilt_v*1e3
+let gate_at_fall_mv = dgate_v*1e3
+let vfilt_inject_mv = (dvfilt5_v - dvfilt_v)*1e3
+let gate_inject_mv = (dgate5_v - dgate_v)*1e3
+let gate_at_fall_last_mv = dgatel_v*1e3
+let vfilt_residue_mv = (vfilt_first - vfilt_final)*1e3
+let gate_residue_mv = (gate_first - gate_final)*1e3
+let casc_ns = casc_s*1e9
+let reset_ns = reset_s*1e9
+let gate_pull_ns = gate_pull_s*1e9
+let vfilt_pull_ns = vfilt_pull_s*1e9
+print fc_ns
+print fc1_ns
+print fc10_ns
+print fc_glitch_ns
+print fc_last_ns
+print vfilt_at_fall_mv
+print gate_at_fall_mv
+print vfilt_inject_mv
+print gate_inject_mv
+print gate_at_fall_last_mv
+print vfilt_residue_mv
+print gate_residue_mv
+print gate_final
+print casc_ns
+print reset_ns
+print gate_pull_ns
+print vfilt_pull_ns
+.endc
+.end
