@@ -134,3 +134,37 @@ the case below. It held for the plan.
        gate at the end of a first interval with their own final values.
      - ``tests/test_envelope.py`` (a slow interval first and last) and block
        bench ``wake_block``.
+
+3. Changes to the plan
+----------------------
+
+Two changes to the buffer were made during the first build. Each was worked
+through the same cases as the plan (power-down at ff_hot, wake at ss_cold,
+gain at tt) with the runs named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With rfout held at vdd in power-down, the 30 one-finger sink units of
+       gomin_buf leak 0.82 uA at ff_hot, and the macro reads 1.05 uA.
+     - serious
+     - A 128 um footer switch under the sink, its gate on casc, which adds the
+       casc port to gomin_buf.
+     - The ``pd`` row at ff_hot and the planted fault
+       ``tests/faults/pd_rfout_to_vss.patch``.
+   * - 14
+     - The output reaches the sink gates through their Cgd, and the iref net
+       holds them only through the replica's 1/gm, so the follower gain falls
+       from 0.70 to 0.50.
+     - serious
+     - 2 pF on vbn inside gomin_buf, fed through a widened vbn switch whose p
+       body is on the iref net, so the node still settles at ss_cold.
+     - Block benches ``buf_block`` (gain) and ``wake_block`` (vbn residue at
+       the end of the first interval), and the ``wake`` row at ss_cold.

@@ -27,7 +27,7 @@ reason="sink, 30 units of the 50 uA replica unit for 1.5 mA"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=out}
-C {lab_pin.sym} -20 100 0 0 {name=l6 lab=sink}
+C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X
@@ -44,15 +44,9 @@ C {lab_pin.sym} 20 270 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=casc}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 100 0 0 {name=Rvbn w=0.5e-6 l=9.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1
-reason="5 kohm, isolates the iref net from the output through the sink Cgd"
-format="* @reason
-@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
-C {lab_pin.sym} -200 70 0 0 {name=l15 lab=vbn}
-C {lab_pin.sym} -200 130 0 0 {name=l16 lab=sink}
 C {sg13g2_pr/cap_cmim.sym} -300 100 0 0 {name=Cvbn model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X
-reason="2 pF, sink gates at AC ground, 10 ns with Rvbn"
+reason="2 pF, holds the sink gates at AC ground against their Cgd to the output"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
-C {lab_pin.sym} -300 70 0 0 {name=l17 lab=sink}
+C {lab_pin.sym} -300 70 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} -300 130 0 0 {name=l18 lab=vss}

@@ -245,15 +245,15 @@ C {lab_pin.sym} 220 570 0 0 {name=l155 lab=gate}
 C {lab_pin.sym} 180 600 0 0 {name=l156 lab=fc_n}
 C {lab_pin.sym} 220 630 0 0 {name=l157 lab=gate}
 C {lab_pin.sym} 220 600 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mvp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="passes iref to the sink gates, 6 kohm with 0.1 pF at ss_cold"
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mvp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="passes iref to the 2.3 pF sink gate node, body on iref for ss_cold near 0.57 V"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 420 -230 0 0 {name=l97 lab=iref}
 C {lab_pin.sym} 380 -200 0 0 {name=l98 lab=en_n}
 C {lab_pin.sym} 420 -170 0 0 {name=l99 lab=vbn}
-C {lab_pin.sym} 420 -200 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mvn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 420 -200 0 0 {name=l100 lab=iref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mvn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 reason="n side of the vbn switch"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}

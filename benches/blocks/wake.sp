@@ -28,7 +28,7 @@ X1     rfin   rfout  en     iref   vdd    0      gomin
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(iref) v(x1.xwake.fc) v(x1.xwake.ts) v(x1.vfilt) v(x1.gate) v(x1.casc)
+save v(vdd) v(en) v(iref) v(x1.xwake.fc) v(x1.xwake.ts) v(x1.vfilt) v(x1.gate) v(x1.casc) v(x1.vbn) v(rfout)
 tran 0.1n 2600n 0 0.5n
 
 let half = v(vdd)[0]/2
@@ -63,6 +63,10 @@ meas tran vfilt_first find v(x1.vfilt) at=399n
 meas tran gate_first  find v(x1.gate)  at=399n
 meas tran vfilt_final find v(x1.vfilt) at=2599n
 meas tran gate_final  find v(x1.gate)  at=2599n
+meas tran sink_first  find v(x1.vbn) at=399n
+meas tran sink_final  find v(x1.vbn) at=2599n
+meas tran rfout_first find v(rfout) at=399n
+meas tran rfout_final find v(rfout) at=2599n
 
 * power-down pulls, gate and vfilt to 1/e after the fall at 1100 ns
 meas tran gate_off  find v(x1.gate)  at=1100n
@@ -88,6 +92,8 @@ let gate_inject_mv = (dgate5_v - dgate_v)*1e3
 let gate_at_fall_last_mv = dgatel_v*1e3
 let vfilt_residue_mv = (vfilt_first - vfilt_final)*1e3
 let gate_residue_mv = (gate_first - gate_final)*1e3
+let sink_residue_mv = (sink_first - sink_final)*1e3
+let rfout_residue_mv = (rfout_first - rfout_final)*1e3
 let casc_ns = casc_s*1e9
 let reset_ns = reset_s*1e9
 let gate_pull_ns = gate_pull_s*1e9
@@ -105,6 +111,8 @@ print gate_at_fall_last_mv
 print vfilt_residue_mv
 print gate_residue_mv
 print gate_final
+print sink_residue_mv
+print rfout_residue_mv
 print casc_ns
 print reset_ns
 print gate_pull_ns

@@ -1,0 +1,93 @@
+.. ==============================================================================
+.. failures.rst    Design failures met on the way, with causes and fixes
+.. ==============================================================================
+
+GOMIN design failures
+=====================
+
+Each note gives what was seen, its cause, the fix and the run that shows the
+fix. Notes are kept in the order they were met.
+
+1. Input match from the closed-form loop sizing
+-----------------------------------------------
+
+The closed-form sizing of the IC sweep gave Lg 5.31 nH and Ls 0.84 nH, and the
+matched stage read Zin = 36.9 - j16.8 ohm (S11 of -12.4 dB) in the check run of
+``make ic-sweep``. About half of the 649 fF Cgg of M1 returns through the drain
+and the bulk rather than through Ls, so gm Ls / Ct overstates Re(Zin). Ls was
+raised to 1.45 nH and Lg lowered to 4.5 nH, found by sweeping both in the whole
+stage with the cascode and buffer in place. The ``sp`` bench at tt shows the
+match.
+
+2. Low gain and tank noise with a 3 nH load coil
+------------------------------------------------
+
+With Ld of 3 nH and the loaded Q of 5 set by a 345 ohm rppd, the first cut gave
+16.8 dB of gain and 2.8 dB of NF at tt, and .noise listed the rppd and the Ld
+loss as 0.22 of linear F. At a fixed loaded Q the tank resistance grows with
+Ld, so the signal rises faster than the tank noise. Ld is now 5 nH with a
+574 ohm rppd and a 0.68 pF trim, which gave 21.2 dB and 2.3 dB in the same
+stage run. The ``sp`` and ``noise`` benches at tt show the result.
+
+3. Buffer sink leakage in power-down
+------------------------------------
+
+The power-down current at ff_hot read 1.05 uA in a ``pd`` run, almost all of
+it through the 30 one-finger sink units of gomin_buf, whose drains sit at vdd
+while rfout is held there. A footer switch (128 um, gate on casc) now stacks
+the sink in power-down, and the same run reads 0.34 uA. This adds the casc
+port to gomin_buf. The ``pd`` bench at ff_hot shows the fix.
+
+4. Sink gate modulated through the iref net
+-------------------------------------------
+
+The buffer block bench read a follower gain of 0.50 into 200 fF with the sink
+gate on the iref net, against 0.70 with an ideal bias. The output reached the
+sink gates through their Cgd, because the iref net is only held by the
+replica's 1/gm. A 5 kohm rppd and a 2 pF cap_cmim now hold the sink gates at AC
+ground with a 10 ns time constant, and the ``buf_block`` bench at tt reads
+0.66.
+
+5. Gear integration damps the wake envelope
+-------------------------------------------
+
+Short wake runs of 450 ns at tt with ``method=gear`` read a settled envelope
+1.0 dB under the AC gain at a 20 ps step and 4.5 dB under it at 40 ps. The
+trapezoidal method read 0.1 dB under it at 20 ps and 0.3 dB under at 30 ps.
+The configuration therefore keeps ngspice's default trapezoidal method, and
+the ``wake`` bench takes a 20 ps maximum step.
+
+6. Sink gate slow at ss_cold
+----------------------------
+
+The first whole sign-off run read a wake error of 3.79 dB at ss_cold, with the
+output DC still falling 1 us after enable. The sink gates of the buffer sat
+behind a 5 kohm rppd and 2 pF, fed through a 2 um transmission gate whose two
+devices are both weak near 0.57 V at 1.08 V and -40 C, so the sink current
+crept up with a time constant of hundreds of ns. The rppd was removed, the
+switch widened to 8 um p and 4 um n with the p body on the iref net, and the
+2 pF now sits on vbn directly. The ``wake_block`` bench at ss_cold then read a
+sink gate residue of 0.01 mV at the end of the first interval, against 54 mV
+before.
+
+7. Replica drain voltage does not follow M1 over corners
+--------------------------------------------------------
+
+The ``bias_block`` bench read a mirror error of +0.4% at tt, -11.9% at
+ss_cold and +23.6% at ff_hot. The replica's drain reaches the iref net only
+through its cascode, so it can never rise above its own gate voltage, while
+M1's drain follows vdd less one VGS. At ff_hot the replica sees 0.39 V against
+0.71 V on M1, which costs about 24% at L 0.13 um. The rows still hold at every
+corner with this error, so the topology is kept for now. A casc level derived
+from the replica, so that both drains move together, is the candidate fix.
+
+8. Switch charge injection and R_on over 1 mV and 3 ns
+------------------------------------------------------
+
+The ``wake_block`` bench read a charge injection of 1.3 to 2.4 mV on vfilt and
+gate at the fall of fc (tt, ss_cold and ff_hot), against the 1 mV budget, and
+the fast-charge switches give R_on times the 6 pF load of about 6 ns at
+ss_cold, against 3 ns. The p bodies were tied to the switched nodes to close a
+dead zone at ss_cold, which moved the balance of the half-size dummies. The
+wake row holds with these figures, and the dummies and widths are to be tuned
+with the corners.
