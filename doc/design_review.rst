@@ -128,12 +128,14 @@ the case below. It held for the plan.
        and passes. The block bench compares vfilt with iref while the closed
        switches hold them together, so both can be short of final together.
      - serious
-     - The last enabled interval of the ``wake`` bench lasts over 1 us, and
-       the settled envelope of every interval is the mean over the final
-       100 ns of that last interval. The block bench also compares vfilt and
-       gate at the end of a first interval with their own final values.
-     - ``tests/test_envelope.py`` (a slow interval first and last) and block
-       bench ``wake_block``.
+     - The last enabled interval of the ``wake`` bench lasts over 1 us. The
+       settled envelope is the mean over the final 100 ns of that interval,
+       and every interval is compared with it from 250 ns on. The block bench
+       compares vfilt and gate at the end of the first interval (350 ns) with
+       their own final values.
+     - ``tests/test_envelope.py`` (a slow interval first and last), and the
+       project's rows ``gate_settle`` and ``vfilt_settle`` (within 2 mV, read
+       by block bench ``wake_block`` at every corner).
 
 3. Changes to the plan
 ----------------------

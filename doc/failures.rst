@@ -65,21 +65,23 @@ output DC still falling 1 us after enable. The sink gates of the buffer sat
 behind a 5 kohm rppd and 2 pF, fed through a 2 um transmission gate whose two
 devices are both weak near 0.57 V at 1.08 V and -40 C, so the sink current
 crept up with a time constant of hundreds of ns. The rppd was removed, the
-switch widened to 8 um p and 4 um n with the p body on the iref net, and the
-2 pF now sits on vbn directly. The ``wake_block`` bench at ss_cold then read a
+switch widened to 8 um p and 4 um n with the p body on the iref net, and the 2
+pF now sits on vbn directly. The ``wake_block`` bench at ss_cold then read a
 sink gate residue of 0.01 mV at the end of the first interval, against 54 mV
-before.
+before, and the whole sign-off run started on 2026-12-24 at 06:06 UTC read a
+wake error of 0.056 dB at ss_cold.
 
 7. Replica drain voltage does not follow M1 over corners
 --------------------------------------------------------
 
-The ``bias_block`` bench read a mirror error of +0.4% at tt, -11.9% at
-ss_cold and +23.6% at ff_hot. The replica's drain reaches the iref net only
-through its cascode, so it can never rise above its own gate voltage, while
-M1's drain follows vdd less one VGS. At ff_hot the replica sees 0.39 V against
-0.71 V on M1, which costs about 24% at L 0.13 um. The rows still hold at every
-corner with this error, so the topology is kept for now. A casc level derived
-from the replica, so that both drains move together, is the candidate fix.
+The ``bias_block`` bench read a mirror error of +0.4% at tt, -11.9% at ss_cold
+and +23.6% at ff_hot. The replica's drain reaches the iref net only through
+its cascode, so it can never rise above its own gate voltage, while M1's drain
+follows vdd less one VGS. At ff_hot the replica sees 0.39 V against 0.71 V on
+M1, which costs about 24% at L 0.13 um. Every measured row of the sign-off run
+started on 2026-12-24 at 06:06 UTC holds at every corner with this error, so the
+topology is kept for now. A casc level derived from the replica, so that both
+drains move together, is the candidate fix.
 
 8. Switch charge injection and R_on over 1 mV and 3 ns
 ------------------------------------------------------

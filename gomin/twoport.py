@@ -13,6 +13,7 @@ from gomin.envelope import PostError, failure_message, read_wrdata
 
 REFERENCE_OHM = 50.0
 CONDITION_LIMIT = 1e12
+FEEDBACK_FLOOR = 1e-12     # |S12 S21| below this is round-off, not feedback
 COLUMNS = ["frequency",
            "re_z11", "im_z11", "re_z21", "im_z21",
            "re_z12", "im_z12", "re_z22", "im_z22"]
@@ -49,12 +50,22 @@ def scattering(admittance):
 # Stability factors
 # ==============================================================================
 
+def loop_product(s):
+    """|S12 S21|, with round-off of the Z inversion read as zero.
+
+    A unilateral network inverts to an S12 near 1e-20 rather than 0, which
+    would give a finite K near 1e17; a product under FEEDBACK_FLOOR is none.
+    """
+    product = abs(s[:, 0, 1] * s[:, 1, 0])
+    return np.where(product < FEEDBACK_FLOOR, 0.0, product)
+
+
 def rollett_k(s):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     with np.errstate(divide="ignore", invalid="ignore"):
         return ((1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2)
-                / (2 * abs(s12 * s21)))
+                / (2 * loop_product(s)))
 
 
 def edwards_sinsky_mu(s):

@@ -33,12 +33,34 @@ Q 15 at 2.44 GHz). The coils stay outside the core that is drawn later.
 ## 2. Results
 
 The table below gives the worst figure of each row of the specification over
-the corners that the row names, from one `signoff run signoff/gomin.toml` on
-the schematic netlists (RESULTS_RUN). Every figure comes from transistors in
-ngspice, with the kit's devices and estimated wire loads, and none from a
-layout yet.
+the corners that the row names, from the run of `signoff run
+signoff/gomin.toml` started on 2026-12-24 at 06:06 UTC on the schematic
+netlists of the commit that added this table. It ended in `SIGNOFF OPEN`, with
+the model row pending; `make signoff` repeats it into `build/signoff/gomin/`. Every figure
+comes from transistors in ngspice, with the kit's devices and estimated wire
+loads, and none from a layout yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where |
+|-----|-------|-------|-------|
+| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 18.69 dB | ss_hot |
+| Noise figure at 2.44 GHz | at most 4 dB | 2.72 dB | ss_hot |
+| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -19.42 dB | ff_hot |
+| Active supply power | at most 10 mW | 5.37 mW | tt |
+| Power-down current, reference off | at most 1 uA | 0.336 uA | ff_hot |
+| Envelope error from 250 ns after enable | at most 1 dB | 0.056 dB | ss_cold |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 66.4 | ff_hot |
+| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 18.44 dB (19.64 dB at tt) | ss_hot |
+| Model gain against the transistors' | at most 0.5 dB | not measured: the model is not written yet | |
+| Gain under mismatch, 20 samples | at least 12 dB | 19.45 dB | tt sample 15 |
+| Input reflection under mismatch | at most -8 dB | -22.05 dB | tt sample 15 |
+| Noise figure under mismatch | at most 4 dB | 2.23 dB | tt sample 15 |
+| Active power under mismatch | at most 10 mW | 5.77 mW | tt sample 18 |
+| IIP3, stretch | at least -10 dBm | not measured: it comes from the model | |
+| Noise figure at tt, stretch | at most 3 dB | 2.17 dB | tt |
+
+The project's own rows hold the bias nets at the end of the first enabled
+interval (350 ns) within 2 mV of their final values: the worst reads
+-0.74 mV on M1's gate and -0.45 mV on the bias filter node, both at ss_cold.
 
 Rows not met, and parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
