@@ -72,9 +72,19 @@ def _models():
             f".temp {TEMPERATURE_C:g}\n")
 
 
-def _device(index, width_um):
-    return (f"X{index:<3} d g 0 0 sg13_lv_nmos w={width_um:g}u l={LENGTH_UM:g}u "
-            f"ng=1 rfmode=1\n")
+def _units(count, width_um, nodes):
+    return "".join(f"X{index:<3} {nodes} sg13_lv_nmos w={width_um:g}u "
+                   f"l={LENGTH_UM:g}u ng=1 rfmode=1\n"
+                   for index in range(1, count + 1))
+
+
+def _operating_point(gate_voltage):
+    return ("\n.control\n"
+            "set num_threads=1\n"
+            "set sqrnoise\n"
+            "op\n"
+            "let idrain = -i(vd)\n"
+            f"echo \"OP {gate_voltage:.6f} $&idrain\"\n")
 
 
 def unit_deck(width_um):
@@ -87,7 +97,7 @@ def unit_deck(width_um):
         + "\n* bias, drain held under the cascode\n"
         f"Vg   g  0  dc 0.5 ac 1\n"
         f"Vd   d  0  dc {DRAIN_VOLTAGE:g} ac 0\n"
-        + _device(1, width_um)
+        + _units(1, width_um, "d g 0 0")
         + "\n* short-circuit currents as voltages for .noise\n"
         "Hd   sense_d  0  Vd  1\n"
         "Hg   sense_g  0  Vg  1\n"
@@ -131,9 +141,6 @@ def unit_deck(width_um):
 
 def array_deck(width_um, count, gate_voltage):
     name = f"array_w{width_um:g}_k{count}.cir"
-    devices = "".join(f"X{index:<3} d g s b sg13_lv_nmos w={width_um:g}u "
-                      f"l={LENGTH_UM:g}u ng=1 rfmode=1\n"
-                      for index in range(1, count + 1))
     return name, (
         f"GOMIN IC sweep, array of {count} one-finger units, W {width_um:g} um\n"
         + _banner(name, "Separate one-finger instances at the chosen bias")
@@ -145,14 +152,9 @@ def array_deck(width_um, count, gate_voltage):
         "Vb   b  0  dc 0 ac 0\n"
         "Hd   sense_d  0  Vd  1\n"
         "\n* array\n"
-        + devices
-        + "\n.control\n"
-        "set num_threads=1\n"
-        "set sqrnoise\n"
-        "op\n"
-        "let idrain = -i(vd)\n"
-        f"echo \"OP {gate_voltage:.6f} $&idrain\"\n"
-        f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}\n"
+        + _units(count, width_um, "d g s b")
+        + _operating_point(gate_voltage)
+        + f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}\n"
         "let gmv = real(-i(vd))\n"
         "let cggv = imag(-i(vg)) / (2 * pi * frequency)\n"
         f"echo \"LF {gate_voltage:.6f} $&gmv $&cggv\"\n"
@@ -173,9 +175,6 @@ def array_deck(width_um, count, gate_voltage):
 
 def stage_deck(width_um, count, gate_voltage, network):
     name = f"stage_w{width_um:g}_k{count}.cir"
-    devices = "".join(f"X{index:<3} d gate src 0 sg13_lv_nmos w={width_um:g}u "
-                      f"l={LENGTH_UM:g}u ng=1 rfmode=1\n"
-                      for index in range(1, count + 1))
     return name, (
         f"GOMIN IC sweep, matched input stage of {count} one-finger units\n"
         + _banner(name, "Input loop check at the chosen bias")
@@ -196,14 +195,9 @@ def stage_deck(width_um, count, gate_voltage, network):
         "\n* drain held at AC ground, as under the cascode\n"
         f"Vd    d     0     dc {DRAIN_VOLTAGE:g}\n"
         "Hd    sense_d  0  Vd  1\n"
-        + devices
-        + "\n.control\n"
-        "set num_threads=1\n"
-        "set sqrnoise\n"
-        "op\n"
-        "let idrain = -i(vd)\n"
-        f"echo \"OP {gate_voltage:.6f} $&idrain\"\n"
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
+        + _units(count, width_um, "d gate src 0")
+        + _operating_point(gate_voltage)
+        + f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
         "let zin = v(rfin) / ((v(vs) - v(rfin)) / "
         f"{SOURCE_RESISTANCE:g})\n"
         "let zre = real(zin)\n"

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from gomin.envelope import PostError, failure_message, read_wrdata
+from gomin.wrdata import PostError, failure_message, positive, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -29,13 +29,6 @@ def noise_figure_db(frequency, inoise, source_ohm, target):
         raise PostError(f"inoise_spectrum is negative at "
                         f"{frequency[nearest]:.6g} Hz")
     return 10 * math.log10(noise_factor(inoise[nearest], source_ohm))
-
-
-def positive(text):
-    value = float(text)
-    if not value > 0 or not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a positive number")
-    return value
 
 
 def main(argv=None):

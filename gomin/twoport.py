@@ -3,13 +3,13 @@
 # ==============================================================================
 
 import argparse
-import math
 import sys
 
 import numpy as np
 import skrf
 
-from gomin.envelope import PostError, failure_message, read_wrdata
+from gomin.wrdata import (PostError, failure_message, non_negative, positive,
+                          read_wrdata)
 
 REFERENCE_OHM = 50.0
 CONDITION_LIMIT = 1e12
@@ -100,20 +100,6 @@ def stability_figures(data, source_ohm, load_farad):
 # ==============================================================================
 # Command line
 # ==============================================================================
-
-def non_negative(text):
-    value = float(text)
-    if not value >= 0 or not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number >= 0")
-    return value
-
-
-def positive(text):
-    value = non_negative(text)
-    if value == 0:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a positive number")
-    return value
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gomin.twoport",

@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from gomin import envelope
+from post_io import printed_figures, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CARRIER = 2.44e9
@@ -35,14 +36,6 @@ FALLS = [600e-9, 903e-9, 1223e-9, None]
 # ==============================================================================
 # Synthetic wake record
 # ==============================================================================
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as stream:
-        stream.write("".join(f" {name:<15}" for name in names) + "\n")
-        np.savetxt(stream, table, fmt="% .8e ", delimiter="")
-
 
 def ramp(time, centre):
     return np.clip((time - centre) / EDGE + 0.5, 0, 1)
@@ -91,11 +84,7 @@ def run(capsys, path, *options):
     argv = [str(path), "--carrier", str(CARRIER), "--incident", str(INCIDENT)]
     code = envelope.main(argv + [str(option) for option in options])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return code, printed_figures(captured.out), captured.err
 
 
 # ==============================================================================

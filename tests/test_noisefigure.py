@@ -13,18 +13,11 @@ import numpy as np
 import pytest
 
 from gomin import noisefigure
+from post_io import printed_figures, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 ATTENUATOR_DECK = ROOT / "tests" / "cases" / "attenuator_noise.sp"
 BOLTZMANN = 1.380649e-23
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as stream:
-        stream.write("".join(f" {name:<15}" for name in names) + "\n")
-        np.savetxt(stream, table, fmt="% .8e ", delimiter="")
 
 
 def inoise_for(factor, source_ohm=50.0):
@@ -34,11 +27,7 @@ def inoise_for(factor, source_ohm=50.0):
 def run(capsys, *argv):
     code = noisefigure.main([str(arg) for arg in argv])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return code, printed_figures(captured.out), captured.err
 
 
 # ==============================================================================

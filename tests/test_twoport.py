@@ -13,6 +13,7 @@ import pytest
 import skrf
 
 from gomin import twoport
+from post_io import printed_figures, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 RC_DECK = ROOT / "tests" / "cases" / "twoport_rc_pi.sp"
@@ -20,14 +21,6 @@ SOURCE_OHM = 50.0
 LOAD_FARAD = 200e-15
 COLUMNS = ["frequency", "re_z11", "im_z11", "re_z21", "im_z21",
            "re_z12", "im_z12", "re_z22", "im_z22"]
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as stream:
-        stream.write("".join(f" {name:<15}" for name in names) + "\n")
-        np.savetxt(stream, table, fmt="% .8e ", delimiter="")
 
 
 def bench_file(path, frequency, macro_y, order=COLUMNS):
@@ -50,11 +43,7 @@ def run(capsys, path):
     code = twoport.main([str(path), "--source-ohm", str(SOURCE_OHM),
                          "--load-farad", str(LOAD_FARAD)])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return code, printed_figures(captured.out), captured.err
 
 
 # ==============================================================================
