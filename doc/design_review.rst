@@ -70,9 +70,10 @@ fix in the design and the test or run that covers it.
        then decays with Rf (Cf + Cb + Ct).
      - serious
      - Transmission gates with R_on C under 3 ns at ss_cold, and Rf near
-       20 kohm.
-     - Block bench ``wake_block`` (V(vfilt) - V(iref) at the fall of fc) and
-       the ``wake`` row at every corner.
+       20 kohm. R_on C is not measured by a bench yet and is listed in
+       ``signoff/pending``.
+     - Block bench ``wake_block`` (V(vfilt) - V(iref) at the fall of fc,
+       at most 1.84 mV against 5 mV) and the ``wake`` row at every corner.
    * - 7
      - A short sleep discharges the bias while the one-shot's timing node is
        still above its trip point, so the re-enable gets no pulse.

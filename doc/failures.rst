@@ -75,21 +75,24 @@ wake error of 0.056 dB at ss_cold.
 --------------------------------------------------------
 
 The ``bias_block`` bench read a mirror error of +0.4% at tt, -11.9% at ss_cold
-and +23.6% at ff_hot. The replica's drain reaches the iref net only through
-its cascode, so it can never rise above its own gate voltage, while M1's drain
-follows vdd less one VGS. At ff_hot the replica sees 0.39 V against 0.71 V on
-M1, which costs about 24% at L 0.13 um. Every measured row of the sign-off run
-started on 2026-12-24 at 06:06 UTC holds at every corner with this error, so the
-topology is kept for now. A casc level derived from the replica, so that both
-drains move together, is the candidate fix.
+and +23.6% at ff_hot (``signoff sim`` run started on 2026-12-24 at 07:26 UTC).
+The replica's drain reaches the iref net only through its cascode, so it can
+never rise above its own gate voltage, while M1's drain follows vdd less one
+VGS. At ff_hot the replica sees 0.39 V against 0.71 V on M1, which costs about
+24% at L 0.13 um. Every measured row of the sign-off run started on 2026-12-24
+at 06:06 UTC holds at every corner with this error, so the topology is kept for
+now. A casc level derived from the replica, so that both drains move together,
+is the candidate fix, and the error is listed in ``signoff/pending``.
 
 8. Switch charge injection and R_on over 1 mV and 3 ns
 ------------------------------------------------------
 
-The ``wake_block`` bench read a charge injection of 1.3 to 2.4 mV on vfilt and
-gate at the fall of fc (tt, ss_cold and ff_hot), against the 1 mV budget, and
-the fast-charge switches give R_on times the 6 pF load of about 6 ns at
-ss_cold, against 3 ns. The p bodies were tied to the switched nodes to close a
-dead zone at ss_cold, which moved the balance of the half-size dummies. The
-wake row holds with these figures, and the dummies and widths are to be tuned
-with the corners.
+The ``wake_block`` bench in the sign-off run started on 2026-12-24 at
+07:13 UTC read a charge injection at the fall of fc of up to 1.72 mV on vfilt
+(ss_cold) and 1.52 mV on gate (ff_hot), against the 1 mV budget. R_on times
+the 6 pF load is not measured by a bench, and the first build's estimate of
+about 6 ns at ss_cold is twice the 3 ns budget. The p bodies were tied to the
+switched nodes to close a dead zone at ss_cold, which moved the balance of the
+half-size dummies. The wake row holds with these figures, and both budgets are
+listed in ``signoff/pending`` until the dummies and widths are tuned with the
+corners.

@@ -36,9 +36,10 @@ The table below gives the worst figure of each row of the specification over
 the corners that the row names, from the run of `signoff run
 signoff/gomin.toml` started on 2026-12-24 at 06:06 UTC on the schematic
 netlists of the commit that added this table. It ended in `SIGNOFF OPEN`, with
-the model row pending; `make signoff` repeats it into `build/signoff/gomin/`. Every figure
-comes from transistors in ngspice, with the kit's devices and estimated wire
-loads, and none from a layout yet.
+the model row pending, and the run started at 07:13 UTC on the same netlists
+read the same figures. `make signoff` repeats it into `build/signoff/gomin/`.
+Every figure comes from transistors in ngspice, with the kit's devices and
+estimated wire loads, and none from a layout yet.
 
 | Row | Limit | Worst | Where |
 |-----|-------|-------|-------|
@@ -62,8 +63,10 @@ The project's own rows hold the bias nets at the end of the first enabled
 interval (350 ns) within 2 mV of their final values: the worst reads
 -0.74 mV on M1's gate and -0.45 mV on the bias filter node, both at ss_cold.
 
-Rows not met, and parts of the specification not built yet, are listed in
-`signoff/pending`, which CI prints.
+Rows not met, parts of the specification not built yet and the plan's budgets
+that are still missed or not measured (switch injection, switch R_on, the
+mirror ratio and the fc pulse under mismatch) are listed in `signoff/pending`,
+which CI prints.
 
 ## 3. Set-up
 
