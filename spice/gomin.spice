@@ -2,8 +2,7 @@
 * gomin.spice    GOMIN macro top level, leaves and coils
 * ==============================================================================
 .include gomin_coil.spice
-.include ../build/xschem/gomin_lna.spice
-.include ../build/xschem/gomin_bias.spice
+.include gomin_core.spice
 .include ../build/xschem/gomin_wake.spice
 .include ../build/xschem/gomin_buf.spice
 
@@ -15,8 +14,7 @@ XLs    src   vss   gomin_coil  l=1.45n
 XLd    vdd   drn   gomin_coil  l=5n
 
 * Leaf blocks
-Xlna   gin   gate  casc  src   drn   vdd   vss                     gomin_lna
-Xbias  iref  casc  vfilt gate  vss                                 gomin_bias
+Xcore  gin   src   drn   casc  iref  vfilt gate  vdd   vss         gomin_core
 Xwake  en    iref  casc  vfilt gate  vbn   rfout vdd   vss         gomin_wake
 Xbuf   drn   rfout vbn   casc  vdd   vss                           gomin_buf
 

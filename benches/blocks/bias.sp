@@ -5,7 +5,7 @@
 .include ../../spice/gomin.spice
 .param vdd=1.2
 
-* M1 units in gomin_lna and replica units in gomin_bias
+* M1 units and replica units of the core
 .csparam k_units=60
 .csparam n_rep=2
 
@@ -21,8 +21,7 @@ XLs    src    ssense gomin_coil  l=1.45n
 Vsense ssense 0      0
 XLd    vdd    drn    gomin_coil  l=5n
 
-Xbias  iref   casc   vfilt  gate   0      gomin_bias
-Xlna   gin    gate   casc   src    drn    vdd    0      gomin_lna
+Xcore  gin    src    drn    casc   iref   vfilt  gate   vdd    0      gomin_core
 
 .control
 set num_threads=1
@@ -30,8 +29,8 @@ op
 let m1_ma = i(vsense)*1e3
 let mirror_error_pct = 100*(i(vsense)/(k_units/n_rep*100u) - 1)
 let iref_v = v(iref)
-let replica_vds = v(xbias.rdrain)
-let m1_vds = v(xlna.stack) - v(src)
+let replica_vds = v(xcore.xbias.rdrain)
+let m1_vds = v(xcore.xlna.stack) - v(src)
 print m1_ma
 print mirror_error_pct
 print iref_v

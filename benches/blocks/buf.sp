@@ -10,9 +10,10 @@ Vdd    vdd    0      {vdd}
 Vcasc  casc   0      {vdd}
 Iref   vdd    iref   100u
 
-* replica sets the sink gate, as through the closed vbn switch
-Xbias  iref   casc   vfilt  gate   0      gomin_bias
-Cgate  gate   0      4p
+* core replica sets the sink gate, as through the closed vbn switch; the
+* stage has its own supply so that supply_ma stays the buffer's and the bias'
+Vstage stage  0      {vdd}
+Xcore  0      0      stage  casc   iref   vfilt  gate   stage  0      gomin_core
 
 * tank node at vdd, AC drive
 Vin    in     0      dc {vdd} ac 1

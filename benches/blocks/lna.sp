@@ -1,6 +1,6 @@
-* gomin_lna gate resistance of the M1 array
+* gomin_core gate of the M1 array and stack node
 * ==============================================================================
-* lna.sp    Re(Z11) of the M1 array against the tool's R_G
+* lna.sp    Gate Re(Z11), Cgg and stack node capacitance
 * ==============================================================================
 .include ../../spice/gomin.spice
 .param vdd=1.2
@@ -8,31 +8,35 @@
 * noise tool's R_G for the chosen array, IC sweep record section 4
 .csparam rg_tool=1.447
 
-* copy of what sits across the M1 gates: Cex, gate wiring, Cb into gin wiring
+* copy of Cex, which sits across the M1 gates, to take it out of Y11
 .param cex_w=12.87e-6 cex_l=12.87e-6
 Vcopy  copy   0      dc 0 ac 1
 Xcex   copy   0      cap_cmim w={cex_w} l={cex_l}
-Xwire  copy   0      cparasitic C=30f
 
-* supply, cascode and bias as in operation
+* supply, cascode and reference as in operation
 Vdd    vdd    0      {vdd}
 Vcasc  casc   0      {vdd}
 Iref   vdd    iref   100u
-Xbias  iref   casc   vfilt  gate_dc 0      gomin_bias
-Rdc    gate_dc gate  1meg
 
-* gate drive, gin open at RF, source and drain tank as in operation
+* gate drive, gin open at RF, source grounded, drain tank as in operation
 Vgate  drive  0      dc 0 ac 1
 Cdrive drive  gate   1
 Rgin   gin    0      1g
 XLd    vdd    drn    gomin_coil l=5n
 
-Xlna   gin    gate   casc   0      drn    vdd    0      gomin_lna
+* vfilt follows the gate drive, so Rb carries no AC current
+Vboot  boot   0      dc 0 ac 1
+Cboot  boot   vfilt  1
+
+Xcore  gin    0      drn    casc   iref   vfilt  gate   vdd    0      gomin_core
+
+* test current into the stack node, off during the gate run
+Istack 0      xcore.xlna.stack dc 0 ac 0
 
 * bare copy of the M1 array, drain at AC ground, as the noise tool sees it
 Varray adrive 0      dc 0 ac 1
 Carray adrive agate  1
-Radc   gate_dc agate 1meg
+Radc   gate   agate 1meg
 Vadrn  adrain 0      0.55
 Xarray adrain agate m1copy
 
@@ -71,10 +75,22 @@ let yarray = -i(varray)
 let rg_array_ohm = real(1/yarray)
 let cgg_array_ff = imag(yarray)/(2*pi*2.44e9)*1e15
 let rg_error_pct = 100*(rg_array_ohm - rg_tool)/rg_tool
+
 print rg_circuit_ohm
 print cgg_circuit_ff
 print rg_array_ohm
 print cgg_array_ff
 print rg_error_pct
+
+* stack node admittance with the gate at AC ground
+alter @vgate[acmag] = 0
+alter @vboot[acmag] = 0
+alter @vcopy[acmag] = 0
+alter @varray[acmag] = 0
+alter @istack[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+let ystack = 1/v(xcore.xlna.stack)
+let stack_cap_ff = imag(ystack)/(2*pi*2.44e9)*1e15
+print stack_cap_ff
 .endc
 .end
