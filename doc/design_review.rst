@@ -122,7 +122,7 @@ the case below. It held for the plan.
      - Severity
      - Fix
      - Covered by
-   * - 12
+   * - S1
      - The wake row compares the envelope with a "settled" value that the plan
        does not define. Taken at the end of a 300 ns interval, a gain still
        2.5 dB low at 250 ns and 1.8 dB low at 300 ns reads as a 0.7 dB error
@@ -138,7 +138,7 @@ the case below. It held for the plan.
        project's rows ``gate_settle`` and ``vfilt_settle`` (within 2 mV, read
        by block bench ``wake_block`` at every corner).
 
-3. Changes to the plan
+4. Changes to the plan
 ----------------------
 
 Two changes to the buffer were made during the first build. Each was worked
@@ -154,7 +154,7 @@ gain at tt) with the runs named below.
      - Severity
      - Fix
      - Covered by
-   * - 13
+   * - P1
      - With rfout held at vdd in power-down, the 30 one-finger sink units of
        gomin_buf leak 0.82 uA at ff_hot, and the macro reads 1.05 uA.
      - serious
@@ -162,7 +162,7 @@ gain at tt) with the runs named below.
        casc port to gomin_buf.
      - The ``pd`` row at ff_hot and the planted fault
        ``tests/faults/pd_rfout_to_vss.patch``.
-   * - 14
+   * - P2
      - The output reaches the sink gates through their Cgd, and the iref net
        holds them only through the replica's 1/gm, so the follower gain falls
        from 0.70 to 0.50.

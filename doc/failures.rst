@@ -96,3 +96,32 @@ switched nodes to close a dead zone at ss_cold, which moved the balance of the
 half-size dummies. The wake row holds with these figures, and both budgets are
 listed in ``signoff/pending`` until the dummies and widths are tuned with the
 corners.
+
+9. MIM capacitors over the generator's 30 um side
+-------------------------------------------------
+
+The first core layout needed Cb (44.67 um a side), Ccasc (36.5 um) and Cf
+(31.6 um) as single cap_cmim devices, but the kit's Magic generator for
+cap_cmim stops at 30 um a side. Each is now four equal units in its schematic
+and in the layout (22.335 um, 18.25 um and 15.8 um), which keeps the area and
+adds about 1% of perimeter capacitance. ``signoff extract`` of gomin_core,
+run on 2026-12-24 at 09:33 UTC, matched the layout with the split schematics.
+
+10. Stale generated cells in the layout folder
+----------------------------------------------
+
+A second run of the layout script in the same folder drew empty devices,
+because Magic loaded the generated cells that the first run had left on disk
+under the same names, in place of generating them. The ``make gds`` rule now
+runs Magic in a freshly emptied ``build/layout`` folder, and its GDS from the
+run at 09:36 UTC carries every device.
+
+11. No EXTBlock over the rppd resistors
+---------------------------------------
+
+``signoff extract`` of the first core layout found no rppd devices and named
+the resistors that had no EXTBlock (111/0): Magic's GDS output leaves that
+layer out. A mask-hint property on the top cell gave boxes of the wrong size.
+``layout/extblock.py`` now adds EXTBlock over each resistor's body and poly
+heads, grown by 0.18 um, and the ``signoff extract`` run at 09:33 UTC matched
+all three resistors.

@@ -31,8 +31,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=drn}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=casc}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=stack}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=Cb model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X
-reason="3 pF DC block, Cloop 0.69 pF with Ct (IC sweep record, section 5)"
+C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=Cb[3:0] model=cap_cmim w=22.335e-6 l=22.335e-6 m=1 spiceprefix=X
+reason="3 pF DC block as four 750 fF units, the kit's MIM stops at 30 um, Cloop 0.69 pF with Ct (IC sweep record, section 5)"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} -200 170 0 0 {name=l9 lab=gin}
@@ -55,39 +55,9 @@ format="* @reason
 @spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
 C {lab_pin.sym} 350 -230 0 0 {name=l15 lab=drn}
 C {lab_pin.sym} 350 -170 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Ccasc model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X
-reason="2 pF casc decap, charged in 5 ns"
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Ccasc[3:0] model=cap_cmim w=18.25e-6 l=18.25e-6 m=1 spiceprefix=X
+reason="2 pF casc decap as four 500 fF units, charged in 5 ns"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} -200 -30 0 0 {name=l17 lab=casc}
 C {lab_pin.sym} -200 30 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X
-reason="gate wiring across 60 fingers"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 500 170 0 0 {name=l19 lab=gate}
-C {lab_pin.sym} 500 230 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X
-reason="source wiring to Ls"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 600 170 0 0 {name=l21 lab=src}
-C {lab_pin.sym} 600 230 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X
-reason="drain wiring to Ld and buffer"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 500 -230 0 0 {name=l23 lab=drn}
-C {lab_pin.sym} 500 -170 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X
-reason="input wiring to Lg"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 600 -230 0 0 {name=l25 lab=gin}
-C {lab_pin.sym} 600 -170 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=Cw5 model=cparasitic C=15f spiceprefix=X
-reason="M1 to M2 junction wiring"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 700 -230 0 0 {name=l27 lab=stack}
-C {lab_pin.sym} 700 -170 0 0 {name=l28 lab=vss}
