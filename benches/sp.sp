@@ -5,6 +5,11 @@
 .include ../spice/gomin.spice
 .param vdd=1.2
 
+* Z matrix points a decade. K dips sharply near the input resonance, and 20
+* a decade read its least value up to 18% high; 320 moves it under 0.4%.
+.param k_decade=160
+.csparam k_points={k_decade}
+
 * supply, reference and enable
 Vdd    vdd    0      {vdd}
 Iref   vdd    iref   100u
@@ -35,10 +40,10 @@ meas ac s11_db max s11 from=2.40e9 to=2.48e9
 * Z matrix with the port source silent
 alter @vsrc[acmag] = 0
 alter @iport1[acmag] = 1
-ac dec 20 0.1e9 10e9
+ac dec $&k_points 0.1e9 10e9
 alter @iport1[acmag] = 0
 alter @iport2[acmag] = 1
-ac dec 20 0.1e9 10e9
+ac dec $&k_points 0.1e9 10e9
 
 let re_z11 = real(ac2.v(rfin))
 let im_z11 = imag(ac2.v(rfin))

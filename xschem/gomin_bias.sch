@@ -35,8 +35,8 @@ format="* @reason
 @spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
 C {lab_pin.sym} 200 -130 0 0 {name=l9 lab=iref}
 C {lab_pin.sym} 200 -70 0 0 {name=l10 lab=vfilt}
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=Cf model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X
-reason="1.5 pF, filter pole near 5 MHz with Rf"
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=Cf[3:0] model=cap_cmim w=15.8e-6 l=15.8e-6 m=1 spiceprefix=X
+reason="1.5 pF as four 375 fF units, filter pole near 5 MHz with Rf"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} 300 70 0 0 {name=l11 lab=vfilt}
@@ -47,21 +47,3 @@ format="* @reason
 @spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
 C {lab_pin.sym} 400 -130 0 0 {name=l13 lab=vfilt}
 C {lab_pin.sym} 400 -70 0 0 {name=l14 lab=gate}
-C {sg13g2_pr/cap_cpara.sym} 600 100 0 0 {name=Cw1 model=cparasitic C=25f spiceprefix=X
-reason="iref route from the replica to the wake switches and the vbn switch"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 600 70 0 0 {name=l15 lab=iref}
-C {lab_pin.sym} 600 130 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X
-reason="vfilt, short run between Rf, Rb, Cf and two switches"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 700 70 0 0 {name=l17 lab=vfilt}
-C {lab_pin.sym} 700 130 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X
-reason="gate feed from Rb to the M1 row"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 800 70 0 0 {name=l19 lab=gate}
-C {lab_pin.sym} 800 130 0 0 {name=l20 lab=vss}
