@@ -87,8 +87,9 @@ fix in the design and the test or run that covers it.
        a high en spends it before the bias can use it.
      - minor
      - vdd and iref must be valid no later than en rises.
-     - Not run yet. The crossing runs with iref 20 ns late and a 1 us vdd ramp
-       are listed in ``signoff/pending``.
+     - ``make crossings`` (``runs/crossings.md``): the wake bench with iref
+       20 ns late holds the wake row at every crossing, and with vdd ramping
+       under a high en it does not, as listed in ``signoff/pending``.
    * - 9
      - A loaded Q of 6 does not hold a 10% capacitance shift within 1 dB of
        gain, and the gain was referred to the EMF.
@@ -137,6 +138,93 @@ the case below. It held for the plan.
      - ``tests/test_envelope.py`` (a slow interval first and last), and the
        project's rows ``gate_settle`` and ``vfilt_settle`` (within 2 mV, read
        by block bench ``wake_block`` at every corner).
+
+3. Review of the first build
+----------------------------
+
+The first build was read as at a design review, with decks of the review's
+own for cases that the benches do not hold, and the plan for the drawn core
+was read against the specification and the sign-off command's help. The
+table below lists each finding, numbered as in that review, with the fix in
+the design and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The ``sp`` bench sampled K at 20 points a decade, so the least K was
+       the grid point nearest the input resonance. A run at 40 points a decade
+       read 86.8 at ss_hot against the bench's 102.2.
+     - minor
+     - K is sampled at 160 points a decade. At 320 points a decade the least
+       K moves by 0.34% at most over the five corners.
+     - Failure note 12 in ``doc/failures.rst``, with the runs at 160 and 320
+       points a decade started at 09:18 to 09:19 UTC.
+   * - 13
+     - The cascode's share of F - 1 (0.081 at tt) grows with the stack node's
+       capacitance, which the layout sets.
+     - minor
+     - Each stack diffusion is shared by two M1 fingers, the cascode sits over
+       the M1 row, and both reach one short metal1 bus.
+     - Block bench ``lna_block`` prints ``stack_cap_ff``: 257 fF on the
+       schematic and 168 fF on the extraction at tt (runs at STACKRUN UTC).
+   * - 14
+     - A fault patch to the schematic of a drawn block changes nothing that
+       is simulated once every bench runs the extraction.
+     - serious
+     - The second circuit fault comes with the model and lands in a block
+       that stays schematic, or patches the schematic and the layout script
+       together.
+     - Not built yet. It is listed as ``fault_model`` in ``signoff/pending``.
+   * - 15
+     - A fault entry that expects ``model_gain`` to fail can never be caught,
+       because a refitted model tracks the transistors.
+     - serious
+     - The model bench will print the model's own gain, held at 12 dB by a
+       row of the project's own, and the second fault entry fails that row.
+     - Not built yet. It is listed as ``model`` and ``fault_model`` in
+       ``signoff/pending``.
+   * - 16
+     - Block benches that instantiate gomin_lna or gomin_bias by name would
+       simulate the bare schematic children once gomin_core is listed.
+     - serious
+     - The lna, bias and buffer block benches instantiate gomin_core.
+     - ``lna_block`` with and without ``--schematic`` prints different gate
+       and stack figures (README section 2).
+   * - 17
+     - The specification asks for a rule script of the project's own for
+       LU.b and the wide-line spacing, which signoff's drc already runs.
+     - minor
+     - No such script is written. ``signoff/pending`` says so under
+       ``layout_rules``.
+     - signoff's drc on gomin_core, in the kit's main deck.
+   * - 18
+     - With the RF units' own guard rings, a tie ring moved away leaves every
+       N+ region within reach of a tie, so such a fault is never caught.
+     - serious
+     - The units are drawn without guard rings, and the layout fault is a
+       port label slip (vfilt placed on the gate bus), which lvs refuses.
+     - The fault entry in ``signoff/gomin_core.toml``, caught by lvs.
+   * - 19
+     - A 0 dBm tone stops ngspice's transient with 'timestep too small' under
+       the trapezoidal method, while the circuit recovers.
+     - minor
+     - A strong-signal bench will take gear integration. The strong-signal
+       mode is later work.
+     - No bench holds a strong tone yet, and no such run was made here.
+   * - 20
+     - The routes between the core and the coils and other blocks stay
+       outside the layout and lose their estimated loads.
+     - minor
+     - ``spice/gomin.spice`` carries estimated loads on rfin, gin, src, drn
+       and iref.
+     - The ``sp`` and ``noise`` rows with the core extracted.
 
 4. Changes to the plan
 ----------------------

@@ -149,87 +149,87 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l61 lab=fcx}
 C {lab_pin.sym} 1180 0 0 0 {name=l62 lab=det2}
 C {lab_pin.sym} 1220 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=Mdnp l=0.18u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="fc_n rise opens the p switches in under 1 ns"
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=Mdnp l=0.18u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="fc_n rises in 0.4 ns at ss_cold into 192 um of p switches, so the switch charge splits evenly"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 1220 -430 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1180 -400 0 0 {name=l66 lab=fcx}
 C {lab_pin.sym} 1220 -370 0 0 {name=l67 lab=fc_n}
 C {lab_pin.sym} 1220 -400 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=Mdnn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="fc_n falls in 1 ns into 64 um of p switches and 12 um of n dummies"
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=Mdnn l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="fc_n falls into 192 um of p switch gates as the pulse starts"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 1420 -30 0 0 {name=l69 lab=fc_n}
 C {lab_pin.sym} 1380 0 0 0 {name=l70 lab=fcx}
 C {lab_pin.sym} 1420 30 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=Mdfp l=0.18u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="fc rise into 16 um of switch gates, L 0.18 um for leakage"
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=Mdfp l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="fc rise into 140 um of p dummies, L 0.18 um for leakage"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 1420 -430 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1380 -400 0 0 {name=l74 lab=fc_n}
 C {lab_pin.sym} 1420 -370 0 0 {name=l75 lab=fc}
 C {lab_pin.sym} 1420 -400 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mdfn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="fc falls with fc_n into 16 um of n switches and 48 um of p dummies"
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mdfn l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="fc falls in 0.1 ns into 140 um of p dummies, close behind fc_n"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 1620 -30 0 0 {name=l77 lab=fc}
 C {lab_pin.sym} 1580 0 0 0 {name=l78 lab=fc_n}
 C {lab_pin.sym} 1620 30 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Msfp l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="shorts Rf, body on iref to lower its threshold, 1 kohm at ss_cold near 0.57 V"
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Msfp l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="shorts Rf, 96 um for 350 ohm at ss_cold near 0.57 V, body on iref"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 -230 0 0 {name=l81 lab=iref}
 C {lab_pin.sym} -20 -200 0 0 {name=l82 lab=fc_n}
 C {lab_pin.sym} 20 -170 0 0 {name=l83 lab=vfilt}
 C {lab_pin.sym} 20 -200 0 0 {name=l84 lab=iref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Msfn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="carries the first 0.4 V of the charge, where the p side is off"
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Msfn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="n half, 2 um so that at ff little p charge drains through it to iref"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 170 0 0 {name=l85 lab=iref}
 C {lab_pin.sym} -20 200 0 0 {name=l86 lab=fc}
 C {lab_pin.sym} 20 230 0 0 {name=l87 lab=vfilt}
 C {lab_pin.sym} 20 200 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Msbp l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="shorts Rb, body on vfilt as in Msfp"
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Msbp l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="shorts Rb, body on iref so that no well charge lands on vfilt"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 220 -230 0 0 {name=l89 lab=vfilt}
 C {lab_pin.sym} 180 -200 0 0 {name=l90 lab=fc_n}
 C {lab_pin.sym} 220 -170 0 0 {name=l91 lab=gate}
-C {lab_pin.sym} 220 -200 0 0 {name=l92 lab=vfilt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Msbn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="carries the first 0.4 V of the charge, where the p side is off"
+C {lab_pin.sym} 220 -200 0 0 {name=l92 lab=iref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Msbn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="n half, 2 um as in Msfn"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 220 170 0 0 {name=l93 lab=vfilt}
 C {lab_pin.sym} 180 200 0 0 {name=l94 lab=fc}
 C {lab_pin.sym} 220 230 0 0 {name=l95 lab=gate}
 C {lab_pin.sym} 220 200 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mxfp l=0.13u w=30u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="p dummy on vfilt, near half of Msfp and Msbp"
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mxfp l=0.13u w=95u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="p dummy on vfilt, body on iref as in the switches, 95 um centres ff_hot against ss"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 -630 0 0 {name=l143 lab=vfilt}
 C {lab_pin.sym} -20 -600 0 0 {name=l144 lab=fc}
 C {lab_pin.sym} 20 -570 0 0 {name=l145 lab=vfilt}
-C {lab_pin.sym} 20 -600 0 0 {name=l146 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=Mxgp l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="p dummy on gate, a little over half of Msbp because gate takes more of its charge"
+C {lab_pin.sym} 20 -600 0 0 {name=l146 lab=iref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=Mxgp l=0.13u w=45u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="p dummy on gate, body on iref, 45 um because gate takes a little under half of Msbp"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 220 -630 0 0 {name=l147 lab=gate}
 C {lab_pin.sym} 180 -600 0 0 {name=l148 lab=fc}
 C {lab_pin.sym} 220 -570 0 0 {name=l149 lab=gate}
-C {lab_pin.sym} 220 -600 0 0 {name=l150 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mxfn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 220 -600 0 0 {name=l150 lab=iref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mxfn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 reason="n dummy, half of Msfn and Msbn on vfilt"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l151 lab=vfilt}
 C {lab_pin.sym} -20 600 0 0 {name=l152 lab=fc_n}
 C {lab_pin.sym} 20 630 0 0 {name=l153 lab=vfilt}
 C {lab_pin.sym} 20 600 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=Mxgn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=Mxgn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 reason="n dummy, half of Msbn on gate"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}

@@ -4,19 +4,25 @@
 * ==============================================================================
 .include ../../spice/gomin.spice
 .param vdd=1.2
+.param itest=0
+
+* The injection is a step of under 1 mV on a 0.5 V node, so the default
+* reltol of 1e-3 hides it: at tt that run read 1.2 mV more on vfilt than 1e-5.
+.options reltol=1e-5
 
 * supply
 Vdd    vdd    0      {vdd}
 
 * enable through 1 kohm with 100 ps edges: first interval, 1 ns sleep,
-* 10 ns sleep, long sleep holding a 1 ns glitch, then a 1.1 us last interval
-Ven    enp    0      pwl(0 0 50n 0 50.1n {vdd} 400n {vdd} 400.1n 0 401n 0 401.1n {vdd}
+* 10 ns sleep, long sleep holding a 1 ns glitch, then a 1.1 us last interval.
+* The dc values of en and iref serve the operating points of the switch test.
+Ven    enp    0      dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 400n {vdd} 400.1n 0 401n 0 401.1n {vdd}
 +                        750n {vdd} 750.1n 0 760n 0 760.1n {vdd} 1100n {vdd} 1100.1n 0
 +                        1250n 0 1250.1n {vdd} 1251n {vdd} 1251.1n 0 1500n 0 1500.1n {vdd})
 Ren    enp    en     1k
 
 * reference follows en
-Iref   vdd    iref   pwl(0 0 50n 0 50.1n 100u 400n 100u 400.1n 0 401n 0 401.1n 100u
+Iref   vdd    iref   dc 100u pwl(0 0 50n 0 50.1n 100u 400n 100u 400.1n 0 401n 0 401.1n 100u
 +                        750n 100u 750.1n 0 760n 0 760.1n 100u 1100n 100u 1100.1n 0
 +                        1250n 0 1250.1n 100u 1251n 100u 1251.1n 0 1500n 0 1500.1n 100u)
 
@@ -25,6 +31,11 @@ Rsrc   rfin   0      50
 Cload  rfout  0      200f
 
 X1     rfin   rfout  en     iref   vdd    0      gomin
+
+* switch test, open in the main run: a small current drawn from gate
+Itest  x1.gate  0        dc {itest} pwl(0 0 60n 0 61n {itest})
+Igac   0        x1.gate  dc 0 ac 0
+Ivac   0        x1.vfilt dc 0 ac 0
 
 .control
 set num_threads=1
@@ -117,5 +128,82 @@ print casc_ns
 print reset_ns
 print gate_pull_ns
 print vfilt_pull_ns
+
+* ------------------------------------------------------------------------------
+* Switch resistance and load
+* ------------------------------------------------------------------------------
+
+* Both switches carry the test current near the end of the first pulse, with
+* every node at its final bias. Runs at +2 uA and -2 uA cancel the settling.
+let t_test = t_mid - 3n
+set t_test = "$&t_test"
+
+alterparam itest=2u
+reset
+tran 0.1n 230n 0 0.5n
+let drop_f = v(iref) - v(x1.vfilt)
+let drop_b = v(x1.vfilt) - v(x1.gate)
+meas tran drop_f_plus find drop_f at=$t_test
+meas tran drop_b_plus find drop_b at=$t_test
+set drop_f_plus = "$&drop_f_plus"
+set drop_b_plus = "$&drop_b_plus"
+
+alterparam itest=-2u
+reset
+tran 0.1n 230n 0 0.5n
+let drop_f = v(iref) - v(x1.vfilt)
+let drop_b = v(x1.vfilt) - v(x1.gate)
+meas tran drop_f_minus find drop_f at=$t_test
+meas tran drop_b_minus find drop_b at=$t_test
+set drop_f_minus = "$&drop_f_minus"
+set drop_b_minus = "$&drop_b_minus"
+
+* Rf and Rb from operating points with en high, where fc is low
+alterparam itest=1u
+reset
+op
+let rf_plus = v(iref) - v(x1.vfilt)
+let rb_plus = v(x1.vfilt) - v(x1.gate)
+set rf_plus = "$&rf_plus"
+set rb_plus = "$&rb_plus"
+alterparam itest=-1u
+reset
+op
+let rf_minus = v(iref) - v(x1.vfilt)
+let rb_minus = v(x1.vfilt) - v(x1.gate)
+set rf_minus = "$&rf_minus"
+set rb_minus = "$&rb_minus"
+
+* Load capacitance at 100 MHz, where Rf and Rb carry under 3% of the current
+alterparam itest=0
+reset
+alter igac acmag=1
+ac lin 1 100meg 100meg
+let c_gate = imag(1/v(x1.gate))/(2*pi*100e6)
+set c_gate = "$&c_gate"
+alter igac acmag=0
+alter ivac acmag=1
+ac lin 1 100meg 100meg
+let c_vfilt = imag(1/v(x1.vfilt))/(2*pi*100e6)
+set c_vfilt = "$&c_vfilt"
+
+* R_on is the measured drop less the filter resistor in parallel. The load is
+* all that the pulse charges, vfilt and gate together, for both switches.
+let rf_ohm = (($rf_plus) - ($rf_minus))/2u
+let rb_ohm = (($rb_plus) - ($rb_minus))/2u
+let drop_f_ohm = (($drop_f_plus) - ($drop_f_minus))/4u
+let drop_b_ohm = (($drop_b_plus) - ($drop_b_minus))/4u
+let rf_switch_ohm = drop_f_ohm*rf_ohm/(rf_ohm - drop_f_ohm)
+let rb_switch_ohm = drop_b_ohm*rb_ohm/(rb_ohm - drop_b_ohm)
+let load_pf = (($c_gate) + ($c_vfilt))*1e12
+let rf_switch_rc_ns = rf_switch_ohm*load_pf*1e-3
+let rb_switch_rc_ns = rb_switch_ohm*load_pf*1e-3
+print rf_ohm
+print rb_ohm
+print rf_switch_ohm
+print rb_switch_ohm
+print load_pf
+print rf_switch_rc_ns
+print rb_switch_rc_ns
 .endc
 .end

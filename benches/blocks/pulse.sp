@@ -1,0 +1,30 @@
+* gomin_wake fast-charge pulse width after one enable edge
+* ==============================================================================
+* pulse.sp    Fast-charge pulse width, one rising enable
+* ==============================================================================
+.include ../../spice/gomin.spice
+.param vdd=1.2
+
+* supply, enable through 1 kohm with a 100 ps edge, reference with en
+Vdd    vdd    0      {vdd}
+Ven    enp    0      pwl(0 0 20n 0 20.1n {vdd})
+Ren    enp    en     1k
+Iref   vdd    iref   pwl(0 0 20n 0 20.1n 100u)
+
+* quiet 50 ohm port and the mixer load
+Rsrc   rfin   0      50
+Cload  rfout  0      200f
+
+X1     rfin   rfout  en     iref   vdd    0      gomin
+
+.control
+set num_threads=1
+save v(vdd) v(en) v(x1.xwake.fc)
+tran 0.1n 250n 0 0.5n
+
+let half = v(vdd)[0]/2
+meas tran fc_s trig v(en) val=$&half rise=1 td=10n targ v(x1.xwake.fc) val=$&half fall=1 td=10n
+let fc_ns = fc_s*1e9
+print fc_ns
+.endc
+.end
