@@ -125,3 +125,80 @@ layer out. A mask-hint property on the top cell gave boxes of the wrong size.
 ``layout/extblock.py`` now adds EXTBlock over each resistor's body and poly
 heads, grown by 0.18 um, and the ``signoff extract`` run at 09:33 UTC matched
 all three resistors.
+
+12. Rollett K read high between sample points
+---------------------------------------------
+
+The ``sp`` bench sampled the Z matrix at 20 points a decade and read a least
+K of 102.2 at ss_hot and 103.4 at ss_cold, while a sweep of 20 to 1280 points
+a decade (started on 2026-12-24 at 09:17 UTC) read 86.6 and 87.8. K dips
+sharply near the input resonance (2.37 to 2.62 GHz over the corners), and the
+nearest grid point sat up to 0.1 decade from the bottom of the dip. The bench
+now samples 160 points a decade, and the ``sp`` runs at 160 and 320 points a
+decade at every corner (started 09:18 to 09:19 UTC) differ by 0.34% at most.
+
+13. Replica mirror from casc with two units
+-------------------------------------------
+
+The mirror error at ss_cold splits into about -6.7 points from the 1.48 ohm DC
+resistance of Ls under M1's source and -5.2 points from the drain voltage,
+which a hand deck showed by removing each. A two-unit replica stacked under a
+1/30 cascode drew its current from casc through a PMOS mirror, an NMOS mirror
+sank the reference at iref, and 45 ohm under the replica copied the Ls drop.
+The ``bias_block`` bench read -2.8% to +2.5% over the corners (started 09:29
+UTC), but 20 mismatch samples at tt read -7.5% to +6.7%, because two 8 um
+units alone spread by about 3.4%.
+
+14. Six-unit replica loop with K under 1
+----------------------------------------
+
+With six replica units at a ratio of 10 and a 3:1 PMOS mirror, the error held
+within -2.7% to +2.4% (``bias_block``, started 09:36 UTC) and the mismatch
+spread fell to 2.3% sigma. The ``sp`` bench at ss_cold then read a Rollett K
+of 0.78 at 114 MHz (started 09:39 UTC), because the mirror loop rang with the
+2 pF on vbn, and the 400 uA taken from casc pulled casc to 0.81 V at ss_hot
+through the casc driver. A 2 pF capacitor on iref was added next.
+
+15. Iref compensation slows the first interval
+----------------------------------------------
+
+With 2 pF on iref and 64 um by 8 um NMOS mirrors, K read 77 to 86 and the
+error held within -2.8% to +2.1% (``bias_block``, started 10:21 UTC), with
+-3.6% to +4.6% under mismatch. The ``wake_block`` bench at tt (started 10:21
+UTC) then read a gate residue of -5.0 mV and a vfilt residue of -3.0 mV
+against the 2 mV rows, because the loop and the extra charge on iref outlast
+the first interval. The diode-connected replica was restored, and the mirror
+rows stay listed in ``signoff/pending`` after these three attempts.
+
+16. Injection figure set by the solver tolerance
+------------------------------------------------
+
+The ``wake_block`` bench read 1.68 mV of charge injection on vfilt at tt with
+ngspice's default reltol of 1e-3, against 0.52 mV at 1e-4 and 0.49 mV at 1e-5
+on the same netlist, because a step of under 1 mV on a 0.5 V node is below
+what the default tolerance resolves. The bench now sets reltol=1e-5, and its
+run at tt started on 2026-12-24 at 10:31 UTC reads 0.38 mV. Most of the
+1.72 mV of failure note 8 was this error.
+
+17. Wider p switches against dummies on vdd
+-------------------------------------------
+
+The p switches were widened from 32 to 96 um for an R_on of 336 ohm at
+ss_cold, with their dummies scaled to match and left with their bodies on
+vdd. Scratch runs of the wake block deck near 09:28 UTC read 4.6 to 5.7 mV of
+injection on vfilt at every corner, because the dummies' higher threshold
+took back less charge than the switches released. Every p body was then put
+on iref.
+
+18. Early fc_n through the n halves at ff
+-----------------------------------------
+
+With every p body on iref, the scratch runs near 09:33 UTC read -0.05 mV on
+vfilt at ss_cold but -4.4 mV at ff_hot. fc_n rises about 0.2 ns before fc
+falls, so the 8 um n halves still conducted and drained part of the p
+switches' charge into the low-impedance iref net. The n halves were cut to
+2 um, the fc_n and fc drivers strengthened, and the p dummies set to 95 um on
+vfilt and 45 um on gate. The ``wake_block`` runs started at 10:31 to 10:36 UTC
+read at most 0.72 mV of injection (vfilt, ff_cold) and 2.31 ns of R_on C
+(ss_cold), which the rows vfilt_inject, gate_inject, rf_switch_rc and
+rb_switch_rc now hold.

@@ -5,6 +5,11 @@
 .include ../../spice/gomin.spice
 .param vdd=1.2
 
+* Gear integration, because the trapezoidal method stopped with 'timestep too
+* small' at the input coil in 2 of 20 mismatch samples; the pulse width needs
+* no RF accuracy.
+.options method=gear
+
 * supply, enable through 1 kohm with a 100 ps edge, reference with en
 Vdd    vdd    0      {vdd}
 Ven    enp    0      pwl(0 0 20n 0 20.1n {vdd})
