@@ -12,20 +12,22 @@ supply (1.08 to 1.32 V, -40 to 85 C).
 ## 1. Block diagram
 
 The macro holds four analog leaf blocks and three lumped coils (Lg, Ls and Ld,
-Q 15 at 2.44 GHz). The coils stay outside the core that is drawn later.
+Q 15 at 2.44 GHz). The stage and the bias mirror form the drawn core
+gomin_core (`layout/gomin_core.tcl`), and the coils stay outside it.
 
 ```
  vdd ─────────────────────────┬──────────────────────────────┐
                               Ld 5 nH                         │
  rfin ── Lg 4.5 nH ── gin ────┤                               │
-              ┌───────────────┴──────┐ drn  ┌───────────┐     │
-              │ gomin_lna            ├─────►│ gomin_buf ├─────┼──► rfout (200 fF)
-              │ M1 60 x 8 um, M2     │      └──▲─────▲──┘     │
-              └──┬─────────▲─────▲───┘         │vbn  │casc    │
-             src │     gate│     │casc         │     │        │
-             Ls 1.45 nH    │     │             │     │        │
- iref ─────────────► gomin_bias: replica, Rf, Cf, Rb          │
-                           │     │             │     │        │
+        ╔═ gomin_core (drawn) ═══════════╗                    │
+        ║     ┌───────────────┴──────┐   ║ drn  ┌───────────┐ │
+        ║     │ gomin_lna            ├───╫─────►│ gomin_buf ├─┼──► rfout (200 fF)
+        ║     │ M1 60 x 8 um, M2     │   ║      └──▲─────▲──┘ │
+        ║     └──┬─────────▲─────▲───┘   ║         │vbn  │casc│
+        ║    src │     gate│     │casc   ║         │     │    │
+        ║ iref ──► gomin_bias: replica, Rf, Cf, Rb║  │     │    │
+        ╚════════╪═════════╪═════╪═══════╝         │     │    │
+             Ls 1.45 nH    │     │                 │     │    │
  en ───────────────► gomin_wake: one-shot, fast-charge switches, casc driver,
                                  vbn switch, power-down pulls
 ```
@@ -34,51 +36,77 @@ Q 15 at 2.44 GHz). The coils stay outside the core that is drawn later.
 
 The table below gives the worst figure of each row of the specification over
 the corners that the row names, from the run of `signoff run
-signoff/gomin.toml` started on 2026-12-24 at 06:06 UTC on the schematic
-netlists of the commit that added this table. It ended in `SIGNOFF OPEN`, with
-the model row pending, and the run started at 07:13 UTC on the same netlists
-read the same figures. `make signoff` repeats it into `build/signoff/gomin/`.
-Every figure comes from transistors in ngspice, with the kit's devices and
-estimated wire loads, and none from a layout yet.
+signoff/gomin.toml` started on 2026-12-24 at 10:53 UTC. In that run the core
+is the extraction of its layout (capacitance only) and the wake and buffer
+blocks are their schematics with estimated wire loads, so every transistor
+figure below comes from the extracted core. It ended in `SIGNOFF FAIL`
+because 2 of the 20 mismatch samples of the pulse bench stopped with
+'timestep too small'; that bench now runs with gear integration and its 20
+samples read 92.8 to 100.3 ns in a `signoff sim` run made after it, and a
+clean clone's CI repeats the whole run.
 
-| Row | Limit | Worst | Where |
-|-----|-------|-------|-------|
-| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 18.69 dB | ss_hot |
-| Noise figure at 2.44 GHz | at most 4 dB | 2.72 dB | ss_hot |
-| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -19.42 dB | ff_hot |
-| Active supply power | at most 10 mW | 5.37 mW | tt |
-| Power-down current, reference off | at most 1 uA | 0.336 uA | ff_hot |
-| Envelope error from 250 ns after enable | at most 1 dB | 0.056 dB | ss_cold |
-| Least Rollett K, 0.1 to 10 GHz | at least 1 | 66.4 | ff_hot |
-| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 18.44 dB (19.64 dB at tt) | ss_hot |
-| Model gain against the transistors' | at most 0.5 dB | not measured: the model is not written yet | |
-| Gain under mismatch, 20 samples | at least 12 dB | 19.45 dB | tt sample 15 |
-| Input reflection under mismatch | at most -8 dB | -22.05 dB | tt sample 15 |
-| Noise figure under mismatch | at most 4 dB | 2.23 dB | tt sample 15 |
-| Active power under mismatch | at most 10 mW | 5.77 mW | tt sample 18 |
-| IIP3, stretch | at least -10 dBm | not measured: it comes from the model | |
-| Noise figure at tt, stretch | at most 3 dB | 2.17 dB | tt |
+| Row | Limit | Worst | Where | Netlist |
+|-----|-------|-------|-------|---------|
+| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 19.66 dB | ss_hot | extracted core |
+| Noise figure at 2.44 GHz | at most 4 dB | 2.36 dB | ss_hot | extracted core |
+| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -12.39 dB | ff_hot | extracted core |
+| Active supply power | at most 10 mW | 5.37 mW | tt | extracted core |
+| Power-down current, reference off | at most 1 uA | 0.369 uA | ff_hot | extracted core |
+| Envelope error from 250 ns after enable | at most 1 dB | 0.019 dB | ss_hot | extracted core |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 61.3 | ff_hot | extracted core |
+| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 19.33 dB (20.94 dB at tt) | ss_hot | extracted core |
+| Model gain against the transistors' | at most 0.5 dB | not measured: the model is not written yet | | |
+| Gain under mismatch, 20 samples | at least 12 dB | 20.72 dB | tt sample 8 | extracted core |
+| Input reflection under mismatch | at most -8 dB | -15.43 dB | tt sample 8 | extracted core |
+| Noise figure under mismatch | at most 4 dB | 1.95 dB | tt sample 8 | extracted core |
+| Active power under mismatch | at most 10 mW | 5.93 mW | tt sample 10 | extracted core |
+| IIP3, stretch | at least -10 dBm | not measured: it comes from the model | | |
+| Noise figure at tt, stretch | at most 3 dB | 1.87 dB | tt | extracted core |
+| Core noise figure (signoff/gomin_core.toml) | at most 4 dB | 1.84 dB | ss_hot | extracted core |
 
-The project's own rows hold the bias nets at the end of the first enabled
-interval (350 ns) within 2 mV of their final values: the worst reads
--0.74 mV on M1's gate and -0.45 mV on the bias filter node, both at ss_cold.
+The project's own rows in the same run hold the bias settling within 2 mV
+(worst 0.27 mV), the fast-charge switches' R_on C under 3 ns (worst 2.21 ns at
+ss_cold), their charge injection within 1 mV (worst 0.72 mV at ff_cold) and
+the pulse within 60 to 150 ns (77.9 to 118.3 ns). The replica mirror misses
+its 5% rows (-11.9% at ss_cold, +23.6% at ff_hot, -8.4% to +12.0% under
+mismatch) and is listed in `signoff/pending` after three recorded attempts.
 
-Rows not met, parts of the specification not built yet and the plan's budgets
-that are still missed or not measured (switch injection, switch R_on, the
-mirror ratio and the fc pulse under mismatch) are listed in `signoff/pending`,
-which CI prints.
+The drawn core below is 16,363 um2 with 281 fF of extracted wiring, and
+`signoff run signoff/gomin_core.toml` (started 10:59 UTC) ended in
+`SIGNOFF PASS` with zero DRC errors, an LVS match of 81 devices and 9 ports,
+and its planted label fault caught by lvs.
+
+![gomin_core layout](doc/figures/gomin_core.png)
+
+The lna block bench prints the M1 gate and the stack node at tt, from
+`signoff sim` runs made on 2026-12-24 with and without `--schematic`. The
+figures are a record and not a gate. The extraction sets pre_layout=0 on every
+finger, which drops the model's estimated layout capacitance, and the stack
+node shares each drain diffusion between two fingers.
+
+| Figure at tt | Schematic | Extracted |
+|--------------|-----------|-----------|
+| Re(Z11) at M1's gate, less Cex | 6.96 ohm | 5.79 ohm |
+| Im(Y11)/omega at M1's gate, less Cex | 1076 fF | 808 fF |
+| Stack node capacitance | 257 fF | 168 fF |
+
+Rows not met, parts of the specification not built yet and cases outside the
+interface conditions (the vdd ramp under a high en) are listed in
+`signoff/pending`, which CI prints. `make crossings` records the block benches
+at the crossings of the specification's ranges in `runs/crossings.md`.
 
 ## 3. Set-up
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
-ngspice 45 with the IHP SG13G2 OSDI models, xschem, GNU make, patch and
-Python 3.11 with its venv module. `$PDK_ROOT` must hold `ihp-sg13g2`. The two
+ngspice 45 with the IHP SG13G2 OSDI models, xschem, Magic, GNU make, patch
+and Python 3.11 with its venv module. KLayout's Python package comes from
+`requirements.txt`. `$PDK_ROOT` must hold `ihp-sg13g2`. The two
 commands are:
 
 | Command       | What it does |
 |---------------|--------------|
-| `make signoff` | Netlists the schematics and runs `signoff run` whole on each configuration in `signoff/`, the main job |
-| `make test`    | Runs the pytest suite of the noise tool, the IC sweep and the post scripts |
+| `make signoff` | Netlists the schematics, draws the core's GDS and runs `signoff run` whole on each configuration in `signoff/`, the main job |
+| `make test`    | Runs the pytest suite of the noise tool, the IC sweep, the post scripts, the crossing record and the EXTBlock step |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that all that failed is on the pending list.
@@ -97,10 +125,11 @@ The sources are laid out as the table below shows.
 | Path | Contents |
 |------|----------|
 | `xschem/` | Leaf schematics and symbols: gomin_lna, gomin_bias, gomin_wake, gomin_buf |
-| `spice/` | `gomin.spice` (top level) and `gomin_coil.spice` (Q-15 coil), hand-written |
+| `spice/` | `gomin.spice` (top level), `gomin_core.spice` (drawn core) and `gomin_coil.spice` (Q-15 coil), hand-written |
+| `layout/` | `gomin_core.tcl` (Magic script of the core), `extblock.py` (adds the EXTBlock layer that Magic leaves out) and `picture.py` (layout figure) |
 | `benches/` | Row benches (sp, noise, power, pd, wake) and block benches in `benches/blocks/` |
 | `gomin/` | Noise tool, IC sweep and the post scripts |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | Configuration, the locked limits copy and the pending list |
+| `signoff/` | Configurations of the macro and the drawn core, the locked limits copies and the pending list |
 | `doc/` | Design review table, design failures and figures |
 | `runs/` | Recorded sweeps (`make ic-sweep`) |
