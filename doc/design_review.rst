@@ -173,7 +173,7 @@ the design and the run that covers it.
      - Each stack diffusion is shared by two M1 fingers, the cascode sits over
        the M1 row, and both reach one short metal1 bus.
      - Block bench ``lna_block`` prints ``stack_cap_ff``: 257 fF on the
-       schematic and 168 fF on the extraction at tt (runs at STACKRUN UTC).
+       schematic and 168 fF on the extraction at tt (``signoff sim`` runs with and without ``--schematic`` made on 2026-12-24 before the sign-off run started at 10:53 UTC).
    * - 14
      - A fault patch to the schematic of a drawn block changes nothing that
        is simulated once every bench runs the extraction.
