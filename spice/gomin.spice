@@ -1,33 +1,8 @@
 * ==============================================================================
-* gomin.spice    GOMIN macro top level, leaves and coils
+* gomin.spice    GOMIN macro with its leaves and coils
 * ==============================================================================
 .include gomin_coil.spice
 .include gomin_core.spice
 .include ../build/xschem/gomin_wake.spice
 .include ../build/xschem/gomin_buf.spice
-
-.subckt gomin rfin rfout en iref vdd vss
-
-* Lumped coils, outside the drawn core
-XLg    rfin  gin   gomin_coil  l=4.5n
-XLs    src   vss   gomin_coil  l=1.45n
-XLd    vdd   drn   gomin_coil  l=5n
-
-* Routes outside the drawn core, estimated at about 0.2 fF/um of TopMetal1
-* run rfin to Lg, 100 um
-XCr1   rfin  vss   cparasitic  C=20f
-* run Lg to the core, 50 um
-XCr2   gin   vss   cparasitic  C=10f
-* run core to Ls, 50 um
-XCr3   src   vss   cparasitic  C=10f
-* run core to Ld and the buffer input, 100 um
-XCr4   drn   vss   cparasitic  C=20f
-* iref run from the core to the wake switches, 120 um
-XCr5   iref  vss   cparasitic  C=25f
-
-* Leaf blocks
-Xcore  gin   src   drn   casc  iref  vfilt gate  vdd   vss         gomin_core
-Xwake  en    iref  casc  vfilt gate  vbn   rfout vdd   vss         gomin_wake
-Xbuf   drn   rfout vbn   casc  vdd   vss                           gomin_buf
-
-.ends gomin
+.include gomin_macro.spice

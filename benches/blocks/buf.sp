@@ -19,6 +19,9 @@ Xcore  0      0      stage  casc   iref   vfilt  gate   stage  0      gomin_core
 Vin    in     0      dc {vdd} ac 1
 Cload  out    0      200f
 
+* test current into the output, off during the gain run
+Iout   0      out    dc 0 ac 0
+
 Xbuf   in     out    iref   casc   vdd    0      gomin_buf
 
 .control
@@ -31,7 +34,24 @@ print supply_ma
 ac lin 1 2.44e9 2.44e9
 let gain = mag(v(out))
 let buf_gain_db = db(v(out))
+let gain_re = real(v(out))
+let gain_im = imag(v(out))
 print gain
 print buf_gain_db
+print gain_re gain_im
+
+* output noise into the load, input held
+noise v(out) vin lin 1 2.44e9 2.44e9
+setplot noise1
+let out_noise = onoise_spectrum
+print out_noise
+
+* output admittance with the load, input at AC ground
+alter @vin[acmag] = 0
+alter @iout[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+let out_admittance_re = real(1/v(out))
+let out_admittance_im = imag(1/v(out))
+print out_admittance_re out_admittance_im
 .endc
 .end

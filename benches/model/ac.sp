@@ -1,0 +1,30 @@
+* GOMIN model gain, match and noise into the mixer load
+* ==============================================================================
+* ac.sp    Model gain, S11 and noise into 200 fF
+* ==============================================================================
+.include gomin_fit.spice
+
+* supply, 50 ohm port and the mixer load
+Vdd    vdd    0      1.2
+Vsrc   src    0      dc 0 ac 1
+Rsrc   src    rfin   50 noisy=0
+Cload  rfout  0      200f
+
+Nmodel rfin   rfout  vdd    0      gomin_fit
+
+.control
+set num_threads=1
+ac lin 51 2.0e9 3.0e9
+let gain_re = real(v(rfout))
+let gain_im = imag(v(rfout))
+let reflection_re = real(2*v(rfin)-1)
+let reflection_im = imag(2*v(rfin)-1)
+set wr_singlescale
+set wr_vecnames
+wrdata model_ac.txt gain_re gain_im reflection_re reflection_im
+
+noise v(rfout) vsrc lin 51 2.0e9 3.0e9
+setplot noise1
+wrdata model_noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

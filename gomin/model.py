@@ -1,0 +1,440 @@
+# ==============================================================================
+# model.py    Parameter fit of the GOMIN Verilog-A model
+# ==============================================================================
+
+import math
+import re
+from dataclasses import asdict, dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+BOLTZMANN = 1.380649e-23
+FREQUENCY = 2.44e9
+LOAD_FARAD = 200e-15
+SOURCE_OHM = 50.0
+CELSIUS_OFFSET = 273.15
+CUBIC_DEGREE = 5
+COIL_NAMES = {"XLg": "lg", "XLs": "ls", "XLd": "ld"}
+ROUTE_NODES = {"rfin": "c_rfin", "gin": "c_gin", "src": "c_src", "drn": "c_drn"}
+SLOPE_TOLERANCE = 0.3
+
+STAGE_NAMES = ["gate_dc", "drain_dc_ma", "cex_copy_ff",
+               "gate_gate_re", "gate_gate_im", "gate_gin_re", "gate_gin_im",
+               "gate_src_re", "gate_src_im", "gate_drn_re", "gate_drn_im",
+               "drain_noise",
+               "gin_gin_re", "gin_gin_im", "gin_gate_re", "gin_gate_im",
+               "gate_stack_re", "gate_stack_im",
+               "src_gate_re", "src_gate_im", "src_src_re", "src_src_im",
+               "src_drn_re", "src_drn_im", "src_stack_re", "src_stack_im",
+               "stack_gate_re", "stack_gate_im", "stack_src_re", "stack_src_im",
+               "stack_drn_re", "stack_drn_im", "stack_stack_re", "stack_stack_im",
+               "drn_drn_re", "drn_drn_im", "drn_gate_re", "drn_gate_im",
+               "drn_src_re", "drn_src_im", "drn_stack_re", "drn_stack_im",
+               "coil_re", "coil_im"]
+BUFFER_NAMES = ["gain_re", "gain_im", "out_noise",
+                "out_admittance_re", "out_admittance_im"]
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class ModelError(Exception):
+    pass
+
+
+# ==============================================================================
+# Reading runs
+# ==============================================================================
+
+def read_printed(path, names):
+    """Values printed by ngspice as 'name = number'; each name must appear."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot be read ({error.strerror})") from None
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{path}: line {number}: '{match.group(2)}' is not a "
+                             f"number for {match.group(1)}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: line {number}: {match.group(1)} is {value}")
+        values[match.group(1)] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{path}: no value printed for {', '.join(missing)}")
+    return values
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise ModelError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def read_macro(path):
+    """Coil values and route capacitors of the macro's own netlist."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot be read ({error.strerror})") from None
+
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 5 or line.startswith("*"):
+            continue
+        name, first, second, subcircuit, value = fields[:5]
+        if subcircuit == "gomin_coil" and name in COIL_NAMES:
+            key, prefix = COIL_NAMES[name], "l="
+        elif subcircuit == "cparasitic" and second == "vss" and first in ROUTE_NODES:
+            key, prefix = ROUTE_NODES[first], "c="
+        else:
+            continue
+        if not value.lower().startswith(prefix) or key in found:
+            raise ModelError(f"{path}: cannot read '{line.strip()}'")
+        found[key] = spice_number(value[len(prefix):])
+
+    wanted = list(COIL_NAMES.values()) + list(ROUTE_NODES.values())
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)} in the macro")
+    return found
+
+
+# ==============================================================================
+# Fits
+# ==============================================================================
+
+# Small-signal circuit of the stage with gin at AC ground.
+# Nodes: outer gate, inner gate, source, stack, drain.
+GATE, INNER, SOURCE, STACK, DRAIN = range(5)
+STAGE_ELEMENTS = ("cex", "cg", "gp", "rg", "cgs", "cgd", "csb",
+                  "gm", "gmb", "gst", "cst", "gds", "gcasc", "gds2", "cds2", "gt", "ctk")
+FITTED_ELEMENTS = STAGE_ELEMENTS[1:]
+STAGE_GUESS = {"cex": 0.25e-12, "cg": 0.1e-12, "gp": 1e-4, "rg": 5.0,
+               "cgs": 0.6e-12, "cgd": 0.15e-12, "csb": 0.2e-12, "gm": 0.04, "gmb": 8e-3,
+               "gst": 5e-3, "cst": 0.15e-12, "gds": 2e-3, "gcasc": 0.035,
+               "gds2": 1e-3, "cds2": 20e-15, "gt": 1.8e-3, "ctk": 0.8e-12}
+STAGE_MISFIT = 0.05
+STAGE_EVALUATIONS = 4000
+
+
+@dataclass(frozen=True)
+class Stage:
+    cb: float
+    c_gin: float
+    cex: float
+    cg: float
+    gp: float
+    rg: float
+    cgs: float
+    cgd: float
+    csb: float
+    gm: float
+    gmb: float
+    gst: float
+    cst: float
+    gds: float
+    gcasc: float
+    gds2: float
+    cds2: float
+    gt: float
+    ctk: float
+    gamma: float
+    coil_q: float
+    misfit: float
+
+
+def _complex(values, name):
+    return complex(values[f"{name}_re"], values[f"{name}_im"])
+
+
+def stage_matrix(elements, omega):
+    e = elements
+    matrix = np.zeros((5, 5), dtype=complex)
+
+    def branch(a, b, admittance):
+        matrix[a, a] += admittance
+        if b is not None:
+            matrix[b, b] += admittance
+            matrix[a, b] -= admittance
+            matrix[b, a] -= admittance
+
+    branch(GATE, SOURCE, 1j * omega * e["cex"])
+    branch(GATE, None, e["gp"] + 1j * omega * e["cg"])
+    branch(GATE, INNER, 1 / e["rg"])
+    branch(INNER, SOURCE, 1j * omega * e["cgs"])
+    branch(INNER, STACK, 1j * omega * e["cgd"])
+    branch(SOURCE, None, 1j * omega * e["csb"])
+    branch(STACK, None, e["gst"] + 1j * omega * e["cst"])
+    branch(STACK, SOURCE, e["gds"])
+    branch(DRAIN, STACK, e["gds2"] + 1j * omega * e["cds2"])
+    branch(DRAIN, None, e["gt"] + 1j * omega * e["ctk"])
+
+    # cascode current gcasc (0 - stack), drain into stack
+    matrix[STACK, STACK] += e["gcasc"]
+    matrix[DRAIN, STACK] -= e["gcasc"]
+
+    # channel current gm (inner - source) - gmb source, stack into source
+    for node, sign in ((STACK, 1), (SOURCE, -1)):
+        matrix[node, INNER] += sign * e["gm"]
+        matrix[node, SOURCE] -= sign * (e["gm"] + e["gmb"])
+    return matrix
+
+
+def stage_response(elements, omega, held, injected):
+    """Node voltages and the currents into the held nodes.
+
+    held maps a node to its voltage, injected a node to a current into it.
+    """
+    matrix = stage_matrix(elements, omega)
+    system = matrix.copy()
+    right = np.zeros(5, dtype=complex)
+    for node, current in injected.items():
+        right[node] += current
+    for node, voltage in held.items():
+        system[node, :] = 0
+        system[node, node] = 1
+        right[node] = voltage
+    voltages = np.linalg.solve(system, right)
+    return voltages, matrix @ voltages
+
+
+def _stage_runs(values, series):
+    """Measured runs as (held, injected, observations)."""
+    gate = {"gate": _complex(values, "gate_gate") - series,
+            "source": _complex(values, "gate_src"),
+            "drain": _complex(values, "gate_drn"),
+            "stack": _complex(values, "gate_stack")}
+    source = {"gate": _complex(values, "src_gate"),
+              "source": _complex(values, "src_src"),
+              "drain": _complex(values, "src_drn"),
+              "stack": _complex(values, "src_stack")}
+    stack = {"gate": _complex(values, "stack_gate"),
+             "source": _complex(values, "stack_src"),
+             "drain": _complex(values, "stack_drn"),
+             "stack": _complex(values, "stack_stack")}
+    drain = {"gate": _complex(values, "drn_gate"),
+             "source": _complex(values, "drn_src"),
+             "drain": _complex(values, "drn_drn"),
+             "stack": _complex(values, "drn_stack")}
+    return [({GATE: 1.0, SOURCE: 0.0, DRAIN: 0.0}, {}, gate),
+            ({GATE: 0.0, SOURCE: 1.0, DRAIN: 0.0}, {}, source),
+            ({GATE: 0.0, SOURCE: 0.0, DRAIN: 0.0}, {STACK: 1.0}, stack),
+            ({GATE: 0.0, SOURCE: 0.0, DRAIN: 1.0}, {}, drain)]
+
+
+def _predict(elements, omega, held, injected):
+    voltages, currents = stage_response(elements, omega, held, injected)
+    return {"gate": currents[GATE], "source": currents[SOURCE],
+            "drain": currents[DRAIN], "stack": voltages[STACK]}
+
+
+def fit_stage(values, temperature_c, frequency=FREQUENCY):
+    """Stage circuit fitted to the gate, source and stack runs at one frequency."""
+    omega = 2 * math.pi * frequency
+
+    # Cb is the series element between gin and gate
+    series = -_complex(values, "gin_gate")
+    cb = series.imag / omega
+    c_gin = (_complex(values, "gin_gin") - series).imag / omega
+    if cb <= 0:
+        raise ModelError(f"gin to gate admittance {series:.4g} S is not a capacitor")
+
+    # Each observation is weighed against the largest of its kind in its run.
+    runs = _stage_runs(values, series)
+    scales = []
+    for _, _, observed in runs:
+        current = max(abs(observed["gate"]), abs(observed["source"]), abs(observed["drain"]))
+        scales.append({"gate": current, "source": current, "drain": current,
+                       "stack": abs(observed["stack"])})
+
+    # Cex is a MIM of known size across the gates, taken from its copy,
+    # because a fit cannot tell it from Cgs behind R_G at one frequency.
+    cex = values["cex_copy_ff"] * 1e-15
+    if cex <= 0:
+        raise ModelError(f"Cex copy reads {values['cex_copy_ff']:.4g} fF")
+    guess = np.array([STAGE_GUESS[name] for name in FITTED_ELEMENTS])
+
+    def unpack(logs):
+        return dict(zip(FITTED_ELEMENTS, guess * np.exp(logs)), cex=cex)
+
+    def residual(logs):
+        elements = unpack(logs)
+        errors = []
+        for (held, injected, observed), scale in zip(runs, scales):
+            predicted = _predict(elements, omega, held, injected)
+            errors += [(predicted[key] - observed[key]) / scale[key] for key in observed]
+        errors = np.array(errors)
+        return np.concatenate([errors.real, errors.imag])
+
+    solution = least_squares(residual, np.zeros(len(guess)), xtol=1e-14, ftol=1e-14,
+                             gtol=1e-14, max_nfev=STAGE_EVALUATIONS)
+    elements = unpack(solution.x)
+    misfit = float(np.max(np.abs(solution.fun)))
+    if not solution.success or misfit > STAGE_MISFIT:
+        raise ModelError(f"stage circuit does not fit its runs: worst error "
+                         f"{100 * misfit:.3g}% ({solution.message})")
+
+    # Channel noise is what the drain short-circuit noise leaves after the
+    # tank and R_G, each through its transfer in the fitted circuit.
+    four_kt = 4 * BOLTZMANN * (temperature_c + CELSIUS_OFFSET)
+    density = values["drain_noise"] ** 2 / four_kt
+    held = {GATE: 0.0, SOURCE: 0.0, DRAIN: 0.0}
+    _, currents = stage_response(elements, omega, held, {STACK: -1.0, SOURCE: 1.0})
+    channel = currents[DRAIN]
+    rg = elements["rg"]
+    _, currents = stage_response(elements, omega, held, {INNER: 1 / rg, GATE: -1 / rg})
+    channel_noise = density - elements["gt"] - rg * abs(currents[DRAIN]) ** 2
+    if channel_noise <= 0:
+        raise ModelError(f"drain noise {values['drain_noise']:.4g} A/sqrt(Hz) leaves "
+                         f"nothing for the channel")
+    gamma = channel_noise / (elements["gm"] * abs(channel) ** 2)
+
+
+    # Q of the lumped coils
+    if values["coil_re"] <= 0 or values["coil_im"] <= 0:
+        raise ModelError("coil impedance is not a lossy inductor")
+    coil_q = values["coil_im"] / values["coil_re"]
+
+    return Stage(cb=cb, c_gin=c_gin, gamma=gamma, coil_q=coil_q, misfit=misfit, **elements)
+
+
+def fit_cubic(gate, current, centre):
+    """Linear and cubic coefficients of the drain current about the bias."""
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if gate.shape != current.shape or gate.size < CUBIC_DEGREE + 3:
+        raise ModelError(f"need at least {CUBIC_DEGREE + 3} points of the drain "
+                         f"current sweep, found {gate.size}")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(current))):
+        raise ModelError("drain current sweep holds a value that is not finite")
+    offset = gate - centre
+    if offset.min() >= 0 or offset.max() <= 0:
+        raise ModelError(f"drain current sweep does not span the bias point {centre:.4g} V")
+    coefficients = np.polynomial.polynomial.polyfit(offset, current, CUBIC_DEGREE)
+    return coefficients[1], coefficients[3]
+
+
+@dataclass(frozen=True)
+class Buffer:
+    gf: float
+    go: float
+    co: float
+    sout: float
+
+
+def fit_buffer(values, frequency=FREQUENCY, load_farad=LOAD_FARAD):
+    omega = 2 * math.pi * frequency
+    gain = _complex(values, "gain")
+    total = _complex(values, "out_admittance")
+    own = total - 1j * omega * load_farad
+    if own.real <= 0:
+        raise ModelError(f"follower output admittance {own:.4g} S has no positive "
+                         f"conductance")
+    return Buffer(gf=abs(gain * total), go=own.real, co=max(own.imag, 0.0) / omega,
+                  sout=values["out_noise"] ** 2 * abs(total) ** 2)
+
+
+def parameters(stage, gm_dc, g3, buffer, macro, frequency=FREQUENCY):
+    omega = 2 * math.pi * frequency
+    # the cubic is scaled with the RF gm, so it keeps its DC ratio to gm
+    cubic = g3 * stage.gm / gm_dc
+    result = {
+        "lg": macro["lg"], "rlg": omega * macro["lg"] / stage.coil_q,
+        "ls": macro["ls"], "rls": omega * macro["ls"] / stage.coil_q,
+        "ld": macro["ld"], "rld": omega * macro["ld"] / stage.coil_q,
+        "c_rfin": macro["c_rfin"], "c_gin": macro["c_gin"] + max(stage.c_gin, 0.0),
+        "c_src": macro["c_src"], "c_drn": macro["c_drn"], "cb": stage.cb,
+    }
+    result.update({name: getattr(stage, name) for name in STAGE_ELEMENTS})
+    result.update({"g3": cubic, "gamma": stage.gamma})
+    result.update(asdict(buffer))
+    return result
+
+
+def model_card(name, values):
+    body = " ".join(f"{key}={value:.8e}" for key, value in values.items())
+    return f".model {name} gomin {body}\n"
+
+
+# ==============================================================================
+# Two-tone intercept
+# ==============================================================================
+
+def tone_amplitude(time, signal, frequency):
+    """Amplitude at one frequency over a uniform window of whole periods."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 16 or time.shape != signal.shape:
+        raise ModelError(f"tone window holds {time.size} points")
+    step = np.diff(time)
+    if step.min() <= 0 or (step.max() - step.min()) > 1e-6 * step.mean():
+        raise ModelError("tone window is not sampled uniformly")
+    phase = np.exp(-2j * np.pi * frequency * time)
+    return 2 * abs(np.sum(signal * phase)) / time.size
+
+
+def available_dbm(emf_amplitude, source_ohm=SOURCE_OHM):
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * source_ohm) / 1e-3)
+
+
+def emf_amplitude(dbm, source_ohm=SOURCE_OHM):
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
+
+
+def intercept(levels_dbm, fundamental, product, tolerance=SLOPE_TOLERANCE):
+    """IIP3 at the highest level whose third-order slope is still 3 dB/dB.
+
+    levels_dbm, fundamental and product are per run; the amplitudes are the
+    output's at one tone and at the nearer third-order product.
+    """
+    levels = np.asarray(levels_dbm, dtype=float)
+    if levels.size < 2 or len(fundamental) != levels.size or len(product) != levels.size:
+        raise ModelError("two-tone intercept needs at least two levels with both tones")
+    if np.any(np.asarray(fundamental) <= 0) or np.any(np.asarray(product) <= 0):
+        raise ModelError("a tone amplitude is zero or negative")
+    order = np.argsort(levels)
+    levels = levels[order]
+    fundamental_db = 20 * np.log10(np.asarray(fundamental, dtype=float)[order])
+    product_db = 20 * np.log10(np.asarray(product, dtype=float)[order])
+
+    slopes = np.diff(product_db) / np.diff(levels)
+    good = np.flatnonzero(abs(slopes - 3) <= tolerance)
+    if good.size == 0:
+        raise ModelError("third-order products are nowhere 3 dB per dB "
+                         f"(slopes {', '.join(f'{s:.2f}' for s in slopes)})")
+    index = good[-1] + 1
+    iip3 = levels[index] + (fundamental_db[index] - product_db[index]) / 2
+    return float(iip3), float(levels[index]), slopes
+
+
+def compression_point(levels_dbm, gains_db, drop_db=1.0):
+    """Input level where the gain has fallen drop_db below its first value."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if levels.size < 2 or gains.shape != levels.shape:
+        raise ModelError("compression needs at least two levels")
+    order = np.argsort(levels)
+    levels, gains = levels[order], gains[order]
+    target = gains[0] - drop_db
+    below = np.flatnonzero(gains <= target)
+    if below.size == 0:
+        raise ModelError(f"gain never falls {drop_db} dB up to {levels[-1]:.1f} dBm")
+    index = below[0]
+    if index == 0:
+        raise ModelError("gain is already compressed at the lowest level")
+    fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))

@@ -1,0 +1,322 @@
+# ==============================================================================
+# modelbench.py    Model fit, compile and comparison at one corner
+# ==============================================================================
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from gomin import model, noise
+from gomin.model import ModelError
+from gomin.noisefigure import noise_figure_db
+from gomin.wrdata import PostError, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MACRO_INCLUDE = re.compile(r"^\.include\s+\S*spice/gomin\.spice\s*$", re.MULTILINE)
+TWO_TONE_LEVELS_DBM = (-30.0, -25.0, -20.0)
+WINDOW_START = 0.3e-6
+WINDOW_LENGTH = 1.0e-6
+TONES = (2.44e9, 2.441e9)
+PRODUCTS = (2.439e9, 2.442e9)
+
+
+# ==============================================================================
+# Running decks
+# ==============================================================================
+
+class Corner:
+    def __init__(self, folder, header, netlist, temperature_c):
+        self.folder = os.path.abspath(folder)
+        self.header = os.path.abspath(header)
+        self.netlist = os.path.abspath(netlist)
+        self.temperature_c = temperature_c
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise ModelError(f"not set: {', '.join(missing)}")
+        try:
+            temperature = float(os.environ["SIGNOFF_TEMP"])
+        except ValueError:
+            raise ModelError(f"SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is not a "
+                             f"number") from None
+        return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"], temperature)
+
+
+def prepare(corner, osdi=None):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise ModelError("PDK_ROOT is not set, so the kit's .spiceinit cannot be found")
+    spiceinit = os.path.join(kit, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    try:
+        with open(spiceinit) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"{spiceinit}: cannot be read ({error.strerror})") from None
+    if osdi:
+        text += f"\nosdi '{osdi}'\n"
+    os.makedirs(corner.folder, exist_ok=True)
+    with open(os.path.join(corner.folder, ".spiceinit"), "w") as handle:
+        handle.write(text)
+
+
+def compile_model(corner, source=os.path.join(ROOT, "model", "gomin.va")):
+    target = os.path.join(corner.folder, "gomin.osdi")
+    log = os.path.join(corner.folder, "openvaf.log")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["openvaf", source, "-o", target],
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise ModelError(f"openvaf: cannot be started ({error.strerror})") from None
+    if result.returncode != 0 or not os.path.isfile(target):
+        raise ModelError(f"{log}: openvaf exited with status {result.returncode}")
+    return target
+
+
+def transistor_deck(corner, bench):
+    """A bench deck with the macro's include replaced by this corner's netlists."""
+    path = os.path.join(ROOT, bench)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot be read ({error.strerror})") from None
+    includes = (f".include {corner.header}\n"
+                f".include {corner.netlist}\n"
+                f".include {os.path.join(ROOT, 'spice', 'gomin_coil.spice')}\n"
+                f".include {os.path.join(ROOT, 'spice', 'gomin_macro.spice')}")
+    text, count = MACRO_INCLUDE.subn(lambda match: includes, text)
+    if count != 1:
+        raise ModelError(f"{path}: expected one include of spice/gomin.spice, found {count}")
+
+    # an extracted core names the stack node flat
+    try:
+        with open(corner.netlist) as handle:
+            extracted = re.search(r"\bxlna_stack\b", handle.read()) is not None
+    except OSError as error:
+        raise ModelError(f"{corner.netlist}: cannot be read ({error.strerror})") from None
+    if extracted:
+        text = text.replace("xcore.xlna.stack", "xcore.xlna_stack")
+    return text
+
+
+def run(corner, name, text):
+    deck = os.path.join(corner.folder, name + ".sp")
+    log = os.path.join(corner.folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", os.path.basename(deck)],
+                                    cwd=corner.folder, env=environment,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise ModelError(f"ngspice: cannot be started ({error.strerror})") from None
+    with open(log) as handle:
+        failed = [line for line in handle if re.match(r"^\s*Error", line)]
+    if result.returncode != 0 or failed:
+        reason = failed[0].strip() if failed else f"exit status {result.returncode}"
+        raise ModelError(f"{log}: {reason}")
+    return log
+
+
+def model_deck(name):
+    path = os.path.join(ROOT, "benches", "model", name)
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+def read_table(path, columns):
+    try:
+        return read_wrdata(path, columns)
+    except PostError as error:
+        raise ModelError(str(error)) from None
+
+
+# ==============================================================================
+# Fit
+# ==============================================================================
+
+def fit(corner):
+    macro = model.read_macro(os.path.join(ROOT, "spice", "gomin_macro.spice"))
+
+    stage_log = run(corner, "stage", transistor_deck(corner, "benches/blocks/stage.sp"))
+    stage = model.fit_stage(model.read_printed(stage_log, model.STAGE_NAMES),
+                            corner.temperature_c)
+    bias = model.read_printed(stage_log, ["gate_dc"])["gate_dc"]
+    sweep = read_table(os.path.join(corner.folder, "stage_dc.txt"),
+                       ["v(gate)", "drain_current"])
+    gm_dc, g3 = model.fit_cubic(sweep["v(gate)"], sweep["drain_current"], bias)
+
+    buffer_log = run(corner, "buffer", transistor_deck(corner, "benches/blocks/buf.sp"))
+    buffer = model.fit_buffer(model.read_printed(buffer_log, model.BUFFER_NAMES))
+
+    values = model.parameters(stage, gm_dc, g3, buffer, macro)
+    values["misfit"] = stage.misfit
+    with open(os.path.join(corner.folder, "gomin_fit.spice"), "w") as handle:
+        handle.write(f"* generated by gomin.modelbench from the block runs in this folder\n"
+                     f".temp {corner.temperature_c:g}\n")
+        handle.write(model.model_card("gomin_fit", {key: value for key, value in values.items()
+                                                    if key != "misfit"}))
+    with open(os.path.join(corner.folder, "parameters.json"), "w") as handle:
+        json.dump(dict(values, gm_dc=gm_dc), handle, indent=1)
+    return values, gm_dc
+
+
+# ==============================================================================
+# Model runs
+# ==============================================================================
+
+def model_small_signal(corner):
+    run(corner, "model_ac", model_deck("ac.sp"))
+    ac = read_table(os.path.join(corner.folder, "model_ac.txt"),
+                    ["frequency", "gain_re", "gain_im", "reflection_re", "reflection_im"])
+    spectrum = read_table(os.path.join(corner.folder, "model_noise.txt"),
+                          ["frequency", "inoise_spectrum"])
+    frequency = ac["frequency"]
+    gain_db = 20 * np.log10(abs(ac["gain_re"] + 1j * ac["gain_im"]) / 0.5)
+    s11_db = 20 * np.log10(abs(ac["reflection_re"] + 1j * ac["reflection_im"]))
+    nf_db = np.array([noise_figure_db(spectrum["frequency"], spectrum["inoise_spectrum"],
+                                      model.SOURCE_OHM, point)
+                      for point in frequency])
+    return frequency, gain_db, s11_db, nf_db
+
+
+def at(frequency, values, target=model.FREQUENCY):
+    nearest = int(np.argmin(abs(frequency - target)))
+    if abs(frequency[nearest] - target) > 1e-6 * target:
+        raise ModelError(f"no point at {target:.6g} Hz")
+    return float(values[nearest])
+
+
+def tone_run(corner, name, first_dbm, second_dbm=None):
+    emf_first = model.emf_amplitude(first_dbm)
+    emf_second = 0.0 if second_dbm is None else model.emf_amplitude(second_dbm)
+    with open(os.path.join(corner.folder, "tone.spice"), "w") as handle:
+        handle.write(f".param emf1={emf_first:.8e} emf2={emf_second:.8e}\n")
+    run(corner, name, model_deck("twotone.sp"))
+    output = os.path.join(corner.folder, name + ".txt")
+    os.replace(os.path.join(corner.folder, "twotone.txt"), output)
+    wave = read_table(output, ["time", "v(rfout)"])
+    time, signal = wave["time"], wave["v(rfout)"]
+    window = (time >= WINDOW_START - 1e-15) & (time < WINDOW_START + WINDOW_LENGTH - 1e-15)
+    return time[window], signal[window]
+
+
+def two_tone(corner, levels=TWO_TONE_LEVELS_DBM):
+    fundamental, product = [], []
+    for level in levels:
+        time, signal = tone_run(corner, f"twotone_{-level:g}dbm", level, level)
+        tones = [model.tone_amplitude(time, signal, f) for f in TONES]
+        products = [model.tone_amplitude(time, signal, f) for f in PRODUCTS]
+        fundamental.append(min(tones))
+        product.append(max(products))
+    return model.intercept(levels, fundamental, product)
+
+
+def transistor_figures(corner):
+    sp_log = run(corner, "transistor_sp", transistor_deck(corner, "benches/sp.sp"))
+    gain_db = model.read_printed(sp_log, ["gain_db"])["gain_db"]
+    run(corner, "transistor_noise", transistor_deck(corner, "benches/noise.sp"))
+    spectrum = read_table(os.path.join(corner.folder, "noise.txt"),
+                          ["frequency", "inoise_spectrum"])
+    try:
+        nf_db = noise_figure_db(spectrum["frequency"], spectrum["inoise_spectrum"],
+                                model.SOURCE_OHM, model.FREQUENCY)
+    except PostError as error:
+        raise ModelError(str(error)) from None
+    return gain_db, nf_db
+
+
+# ==============================================================================
+# Command
+# ==============================================================================
+
+def measure(corner):
+    prepare(corner)
+    values, gm_dc = fit(corner)
+    osdi = compile_model(corner)
+    prepare(corner, osdi)
+
+    frequency, gain_db, s11_db, nf_db = model_small_signal(corner)
+    transistor_gain_db, transistor_nf_db = transistor_figures(corner)
+    iip3_dbm, level_dbm, slopes = two_tone(corner)
+    parameters = noise.two_port(values["gm"], values["cgs"] + values["cex"], values["rg"],
+                                values["gamma"], model.FREQUENCY)
+
+    figures = {
+        "gain_db": at(frequency, gain_db),
+        "transistor_gain_db": transistor_gain_db,
+        "nf_db": at(frequency, nf_db),
+        "transistor_nf_db": transistor_nf_db,
+        "s11_db": at(frequency, s11_db),
+        "iip3_dbm": iip3_dbm,
+        "iip3_level_dbm": level_dbm,
+        "im3_slope": float(slopes[-1]),
+        "stage_misfit_pct": values["misfit"] * 100,
+        "gm_ms": values["gm"] * 1e3,
+        "gm_dc_ms": gm_dc * 1e3,
+        "gmb_ms": values["gmb"] * 1e3,
+        "g3_ma_per_v3": values["g3"] * 1e3,
+        "gamma": values["gamma"],
+        "rg_ohm": values["rg"],
+        "cgs_ff": values["cgs"] * 1e15,
+        "cgd_ff": values["cgd"] * 1e15,
+        "cex_ff": values["cex"] * 1e15,
+        "cg_ff": values["cg"] * 1e15,
+        "gp_us": values["gp"] * 1e6,
+        "csb_ff": values["csb"] * 1e15,
+        "cb_ff": values["cb"] * 1e15,
+        "gst_ms": values["gst"] * 1e3,
+        "cst_ff": values["cst"] * 1e15,
+        "gds_ms": values["gds"] * 1e3,
+        "gcasc_ms": values["gcasc"] * 1e3,
+        "gds2_ms": values["gds2"] * 1e3,
+        "cds2_ff": values["cds2"] * 1e15,
+        "rt_ohm": 1 / values["gt"],
+        "ctank_ff": values["ctk"] * 1e15,
+        "gf_ms": values["gf"] * 1e3,
+        "go_ms": values["go"] * 1e3,
+        "co_ff": values["co"] * 1e15,
+        "core_rv_ohm": parameters.rv,
+        "core_fmin_db": 10 * math.log10(parameters.fmin),
+    }
+    figures["gain_error_db"] = abs(figures["gain_db"] - transistor_gain_db)
+    with open(os.path.join(corner.folder, "model_sweep.json"), "w") as handle:
+        json.dump({"frequency": frequency.tolist(), "gain_db": gain_db.tolist(),
+                   "s11_db": s11_db.tolist(), "nf_db": nf_db.tolist()}, handle)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gomin.modelbench",
+                                     description="Fit, compile and compare the GOMIN model")
+    parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        figures = measure(corner)
+    except ModelError as error:
+        print(f"gomin.modelbench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

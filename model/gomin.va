@@ -1,0 +1,119 @@
+// ==============================================================================
+// gomin.va    GOMIN small-signal model with cubic stage
+// ==============================================================================
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gomin(rfin, rfout, vdd, vss);
+    inout rfin, rfout, vdd, vss;
+    electrical rfin, rfout, vdd, vss;
+    electrical gin, gate, channel, src, stack, drn;
+    electrical lg_mid, ls_mid, ld_mid;
+
+    // coils, L with the series loss of its Q
+    parameter real lg  = 4.5e-9  from (0:inf);
+    parameter real rlg = 4.6     from [0:inf);
+    parameter real ls  = 1.45e-9 from (0:inf);
+    parameter real rls = 1.48    from [0:inf);
+    parameter real ld  = 5e-9    from (0:inf);
+    parameter real rld = 5.1     from [0:inf);
+
+    // routes and the core's own shunt capacitance
+    parameter real c_rfin = 20e-15 from [0:inf);
+    parameter real c_gin  = 10e-15 from [0:inf);
+    parameter real c_src  = 10e-15 from [0:inf);
+    parameter real c_drn  = 20e-15 from [0:inf);
+
+    // stage: gate network, channel and cascode source node
+    parameter real cb     = 3e-12    from (0:inf);
+    parameter real rdc    = 1e6      from (0:inf);
+    parameter real cex    = 0.25e-12 from [0:inf);
+    parameter real cg     = 0.1e-12  from [0:inf);
+    parameter real gp     = 1e-4     from [0:inf);
+    parameter real rg     = 5.0      from (0:inf);
+    parameter real cgs    = 0.6e-12  from [0:inf);
+    parameter real cgd    = 0.15e-12 from [0:inf);
+    parameter real csb    = 0.2e-12  from [0:inf);
+    parameter real gm     = 0.04     from (0:inf);
+    parameter real gmb    = 8e-3     from [0:inf);
+    parameter real g3     = 0.5;
+    parameter real gamma  = 0.7      from (0:inf);
+    parameter real gst    = 0.04     from (0:inf);
+    parameter real cst    = 0.15e-12 from [0:inf);
+    parameter real gds    = 2e-3     from [0:inf);
+    parameter real gcasc  = 0.035    from (0:inf);
+    parameter real gds2   = 1e-3     from [0:inf);
+    parameter real cds2   = 20e-15   from [0:inf);
+
+    // tank: rppd, trim, buffer input and the rest of the drain
+    parameter real gt     = 1.8e-3  from (0:inf);
+    parameter real ctk    = 0.8e-12 from (0:inf);
+
+    // follower into its load
+    parameter real gf     = 0.01    from (0:inf);
+    parameter real go     = 0.015   from (0:inf);
+    parameter real co     = 0.25e-12 from [0:inf);
+    parameter real sout   = 1e-22   from [0:inf);
+
+    real kt4, vgs;
+
+    // Terms go in separate contributions, because OpenVAF dropped the
+    // whole gate branch when a conductance sum with 1 / rdc was one term.
+    analog begin
+        kt4 = 4 * `P_K * $temperature;
+
+        // input coil and routes
+        V(rfin, lg_mid) <+ lg * ddt(I(rfin, lg_mid));
+        V(lg_mid, gin)  <+ rlg * I(lg_mid, gin) + white_noise(kt4 * rlg, "rlg");
+        I(rfin, vss)    <+ c_rfin * ddt(V(rfin, vss));
+        I(gin, vss)     <+ c_gin * ddt(V(gin, vss));
+
+        // DC block, bias feed and wake switches on the outer gate. rdc is
+        // only a noiseless DC path for the gate.
+        I(gin, gate)      <+ cb * ddt(V(gin, gate));
+        I(gate, vss)      <+ V(gate, vss) / rdc;
+        I(gate, vss)      <+ gp * V(gate, vss);
+        I(gate, vss)      <+ white_noise(kt4 * gp, "gp");
+        I(gate, vss)      <+ cg * ddt(V(gate, vss));
+        I(gate, src)      <+ cex * ddt(V(gate, src));
+
+        // gate resistance to the inner gate, Cgs and Cgd
+        I(gate, channel)  <+ V(gate, channel) / rg;
+        I(gate, channel)  <+ white_noise(kt4 / rg, "rg");
+        I(channel, src)   <+ cgs * ddt(V(channel, src));
+        I(channel, stack) <+ cgd * ddt(V(channel, stack));
+
+        // channel current with its cubic term and drain noise
+        vgs = V(channel, src);
+        I(stack, src)     <+ gm * vgs + g3 * vgs * vgs * vgs;
+        I(stack, src)     <+ white_noise(kt4 * gamma * gm, "channel");
+        I(stack, src)     <+ gmb * V(vss, src);
+        I(stack, src)     <+ gds * V(stack, src);
+
+        // source coil, junction and route
+        V(src, ls_mid)    <+ ls * ddt(I(src, ls_mid));
+        V(ls_mid, vss)    <+ rls * I(ls_mid, vss) + white_noise(kt4 * rls, "rls");
+        I(src, vss)       <+ (csb + c_src) * ddt(V(src, vss));
+
+        // cascode: its source node, and its current from the drain
+        I(stack, vss)     <+ gst * V(stack, vss);
+        I(stack, vss)     <+ cst * ddt(V(stack, vss));
+        I(drn, stack)     <+ -gcasc * V(stack, vss);
+        I(drn, stack)     <+ gds2 * (V(drn, vdd) - V(stack, vss));
+        I(drn, stack)     <+ cds2 * ddt(V(drn, stack));
+
+        // tank: Ld with its loss, rppd, trim, buffer input and routes
+        V(drn, ld_mid)  <+ ld * ddt(I(drn, ld_mid));
+        V(ld_mid, vdd)  <+ rld * I(ld_mid, vdd) + white_noise(kt4 * rld, "rld");
+        I(drn, vdd)     <+ gt * V(drn, vdd);
+        I(drn, vdd)     <+ white_noise(kt4 * gt, "gt");
+        I(drn, vss)     <+ (ctk + c_drn) * ddt(V(drn, vss));
+
+        // follower as a Norton source into rfout, with its output noise
+        I(rfout, vss)   <+ -gf * V(drn, vdd);
+        I(rfout, vss)   <+ go * V(rfout, vss);
+        I(rfout, vss)   <+ co * ddt(V(rfout, vss));
+        I(rfout, vss)   <+ white_noise(sout, "follower");
+    end
+endmodule
