@@ -13,9 +13,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings clean
+.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records clean
 
-all: netlist gds
+all: netlist gds model
 
 # ------------------------------------------------------------------------------
 # Schematics
@@ -48,6 +48,18 @@ layout-figure: build/gds/gomin_core.gds
 	$(KLAYOUT_PYTHON) layout/picture.py $< doc/figures/gomin_core.png
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+# The model bench compiles its own copy at each corner; this one is for use
+# outside sign-off.
+model: build/model/gomin.osdi
+
+build/model/gomin.osdi: model/gomin.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -67,6 +79,36 @@ ic-sweep:
 # Block benches at the corner crossings, once before the corners are closed
 crossings: all
 	$(PYTHON) -m gomin.crossings --out build/crossings --record runs/crossings.md
+
+# Model bench at every corner, then long model runs from its fits
+model-records: all
+	rm -rf build/model_records
+	signoff sim signoff/gomin.toml model --samples 0 -j 5 --out build/model_records \
+	    > build/model_records.log 2>&1 || { cat build/model_records.log; exit 1; }
+	$(PYTHON) -m gomin.modelrecords --runs build/model_records --jobs 5 \
+	    --linearity runs/model_linearity.md --sweep runs/model_sweep.md \
+	    --figure doc/figures/gain_vs_level.png
+
+# ------------------------------------------------------------------------------
+# Datasheet figures
+# ------------------------------------------------------------------------------
+
+FIGURE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+FIGURE_RUNS    := build/figures/wake_ss_cold.log \
+                  $(FIGURE_CORNERS:%=build/figures/sp_%.log) \
+                  $(FIGURE_CORNERS:%=build/figures/noise_%.log)
+
+figures: all $(FIGURE_RUNS)
+	$(PYTHON) -m gomin.figures --runs build/figures --out doc/figures
+
+# Each run is named BENCH_CORNER and follows all, which is always remade, so
+# every call simulates afresh. Run at most make -j 3 on the shared machine.
+build/figures/%.log: all
+	@mkdir -p build/figures
+	rm -rf build/figures/$*
+	signoff sim signoff/gomin.toml $(word 1,$(subst _, ,$*)) \
+	    --corner $(patsubst $(word 1,$(subst _, ,$*))_%,%,$*) \
+	    --samples 0 --out build/figures/$* -j 1 > $@ 2>&1 || { cat $@; exit 1; }
 
 clean:
 	rm -rf build
