@@ -20,7 +20,7 @@ Xdut   rfin   rfout  en     iref   vdd    0      gomin
 
 .control
 set num_threads=1
-noise v(rfout) vsrc lin 5 2.42e9 2.46e9
+noise v(rfout) vsrc lin 51 2.0e9 3.0e9
 setplot noise1
 set wr_singlescale
 set wr_vecnames

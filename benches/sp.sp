@@ -6,7 +6,8 @@
 .param vdd=1.2
 
 * Z matrix points a decade. K dips sharply near the input resonance, and 20
-* a decade read its least value up to 18% high; 320 moves it under 0.4%.
+* a decade read its least value up to 18% high. Doubling 160 to 320 moves it
+* under 0.4%.
 .param k_decade=160
 .csparam k_points={k_decade}
 

@@ -75,15 +75,19 @@ def error_db(envelope, settled):
         return 20 * np.log10(envelope / settled)
 
 
+def distinct_times(time, *signals):
+    # A step below the nine digits of wrdata repeats a time, and the later row is kept.
+    keep = np.append(np.diff(time) > 0, True)
+    return (time[keep], *(signal[keep] for signal in signals))
+
+
 def wake_figures(time, output, enable, carrier, incident, settle, tail, warn):
     step = np.diff(time)
     if (step < 0).any():
         row = np.flatnonzero(step < 0)[0] + 3
         raise PostError(f"time decreases at data line {row}")
 
-    # A step below the nine digits of wrdata repeats a time, and the later row is kept.
-    keep = np.append(step > 0, True)
-    time, output, enable = time[keep], output[keep], enable[keep]
+    time, output, enable = distinct_times(time, output, enable)
     step = np.diff(time)
     coarsest = int(np.argmax(step))
     if step[coarsest] * carrier > COARSEST_STEP_PERIODS:
