@@ -178,18 +178,22 @@ the design and the run that covers it.
      - A fault patch to the schematic of a drawn block changes nothing that
        is simulated once every bench runs the extraction.
      - serious
-     - The second circuit fault comes with the model and lands in a block
-       that stays schematic, or patches the schematic and the layout script
-       together.
-     - Not built yet. It is listed as ``fault_model`` in ``signoff/pending``.
+     - The second circuit fault lands in gomin_buf, which stays schematic.
+       tests/faults/buf_wiring_cap_10p.patch enters the buffer's output
+       wiring capacitor as 10 pF instead of 10 fF, a prefix slip.
+     - Fault entry ``buf_wiring_cap_gain`` in ``signoff/gomin.toml``, caught
+       by the gain row at all five corners (-2.53 to 2.94 dB against 12 dB,
+       ``signoff run --only faults`` started 2026-12-24 at 15:28 UTC).
    * - 15
      - A fault entry that expects ``model_gain`` to fail can never be caught,
        because a refitted model tracks the transistors.
      - serious
-     - The model bench will print the model's own gain, held at 12 dB by a
-       row of the project's own, and the second fault entry fails that row.
-     - Not built yet. It is listed as ``model`` and ``fault_model`` in
-       ``signoff/pending``.
+     - The model bench prints the model's own gain, which the row
+       ``model_own_gain`` of ``signoff/gomin.toml`` holds at 12 dB or more at
+       every corner, and the second entry of the same patch fails that row.
+     - Fault entry ``buf_wiring_cap_model``, caught by ``model_own_gain`` at
+       all five corners (the refitted model read -1.54 to 2.52 dB, same run
+       as finding 14).
    * - 16
      - Block benches that instantiate gomin_lna or gomin_bias by name would
        simulate the bare schematic children once gomin_core is listed.

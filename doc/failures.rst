@@ -202,3 +202,62 @@ vfilt and 45 um on gate. The ``wake_block`` runs started at 10:31 to 10:36 UTC
 read at most 0.72 mV of injection (vfilt, ff_cold) and 2.31 ns of R_on C
 (ss_cold), which the rows vfilt_inject, gate_inject, rf_switch_rc and
 rb_switch_rc now hold.
+
+19. Model gain right for the wrong reason
+-----------------------------------------
+
+The first model put every gate admittance of the stage into one R_G in series
+with Ct, with gm and a cascode lag taken from the stage bench with the source
+and drain held. Its gain was within 0.25 to 0.43 dB of the transistors at the
+five corners (``signoff sim signoff/gomin.toml model``, started 2026-12-24 at
+15:16 UTC), but its S11 had its notch near 2.4 GHz where the transistors'
+sits near 2.8 GHz, and at tt its gate swing was 1.1 dB low while its gate to
+drain gain was 0.8 dB high. About a third of the gate admittance goes to
+ground (the wake switches and Cgd with the stack swing), so all of it in Ct
+understates gm Ls / Ct's share of the match. The fit was replaced, see note 22.
+
+20. Gate shunt split without the drain's return path
+----------------------------------------------------
+
+Splitting the gate admittance into R_G and Ct to the source, taken from a run
+with the source driven, and a rest to ground gave the right S11 shape but
+1.5 dB too much gain at tt. An explicit Cgd to a stack node fitted to the
+gate, source and stack runs still gave 0.9 to 1.3 dB too much, with the
+stage fit itself within 2%. Both scratch runs (build/model_try, 2026-12-24
+between 15:00 and 15:20 UTC) held the drain at AC ground and casc on an ideal
+source, so they missed how the 11-fold drain swing returns to the gate
+through the cascode and the casc node. The fix is in note 22.
+
+21. OpenVAF dropped a summed gate branch
+----------------------------------------
+
+With the gate's shunt written as ``I(gate, vss) <+ V(gate, vss) * (gp + 1 /
+rdc) + cg * ddt(V(gate, vss))``, the compiled model read an input impedance
+that changed with neither gm, R_G nor Ct, and an S11 of -0.6 dB, as if the
+gate branch were open. The same terms as three separate contributions gave
+the impedance that a hand calculation of the network gives (48.6 - j17.2 ohm
+against about 51 - j18 ohm). Every term of the model is now its own
+contribution.
+
+22. Stage fitted with the drain driven too
+------------------------------------------
+
+The stage bench (benches/blocks/stage.sp) now lets gomin_wake drive casc as
+in operation and adds a run with the drain driven. A five-node circuit (outer
+and inner gate, source, stack, drain) with Cex fixed from a copy of its MIM
+is fitted to the gate, source, stack and drain runs together, within 2.4% at
+every corner. The model then tracks S11 and gain from 2.0 to 3.0 GHz, and its
+gain is 0.23 to 0.27 dB above the transistors' at the five corners
+(``signoff sim signoff/gomin.toml model``, started 2026-12-24 at 15:21 UTC).
+
+23. Model noise figure below the transistors'
+---------------------------------------------
+
+The model's NF reads 0.21 to 0.36 dB below the transistors' at the five
+corners in the same run as note 22 (1.58 against 1.87 dB at tt). The channel
+term gamma lumps every drain noise source, cascode included, but no noise
+reaches the model's gate from the bias feed or from the wake switches. A
+scratch run of the stage at tt (build/model_try, near 15:20 UTC) read a gate
+short-circuit noise of 3.4 pA/sqrt(Hz), already below what the model's R_G
+and channel send there, so a lumped gate source would have to be negative. The NF from the model is therefore quoted beside the
+transistors' and is not a row. Not fixed.
