@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records clean
+.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records datasheet-table clean
 
 all: netlist gds model
 
@@ -109,6 +109,14 @@ build/figures/%.log: all
 	signoff sim signoff/gomin.toml $(word 1,$(subst _, ,$*)) \
 	    --corner $(patsubst $(word 1,$(subst _, ,$*))_%,%,$*) \
 	    --samples 0 --out build/figures/$* -j 1 > $@ 2>&1 || { cat $@; exit 1; }
+
+# Electrical table of the datasheet, from the last whole sign-off run; RUN
+# names that run in the table's header
+datasheet-table:
+	@test -n "$(RUN)" || { echo "RUN must name the sign-off run in build/signoff/gomin" >&2; exit 1; }
+	$(PYTHON) -m gomin.datasheet build/signoff/gomin/spec/values.csv \
+	    --rows signoff/gomin.limits.toml signoff/gomin.toml --run "$(RUN)" \
+	    --out doc/electrical.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,59 @@
+# ==============================================================================
+# test_datasheet.py    Electrical table from a run's values
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from gomin import datasheet
+from gomin.datasheet import TableError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def table():
+    rows = datasheet.read_rows([CASES / "datasheet_rows.toml"])
+    return datasheet.table_rows(rows, datasheet.read_values(CASES / "datasheet_values.csv"))
+
+
+def test_least_and_greatest_whatever_the_order():
+    gain = table()[0]
+    assert gain[1] == "at least 12 dB"
+    assert gain[2:7] == ["21.05", "19.65", "20.9", "20.67", "21.15"]
+    assert gain[7:9] == ["19.65", "21.15"]
+    assert gain[9] == "extracted core"
+
+
+def test_mismatch_row_spans_its_samples():
+    mismatch = table()[1]
+    assert mismatch[2] == "2 samples"
+    assert mismatch[7:9] == ["20.9", "21.3"]
+
+
+def test_model_row_names_the_model():
+    iip3 = table()[2]
+    assert iip3[1] == "at least -10 dBm (stretch)"
+    assert iip3[9].startswith("model")
+    assert iip3[3:7] == ["", "", "", ""]
+
+
+def test_garbled_value_fails():
+    with pytest.raises(TableError, match="not a number"):
+        datasheet.read_values(CASES / "datasheet_garbled.csv")
+
+
+def test_row_without_a_value_fails():
+    rows = datasheet.read_rows([CASES / "datasheet_rows.toml"])
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    del values["iip3"]
+    with pytest.raises(TableError, match="iip3"):
+        datasheet.table_rows(rows, values)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(TableError):
+        datasheet.read_values(tmp_path / "values.csv")
+    assert datasheet.main([str(tmp_path / "values.csv"), "--rows",
+                           str(CASES / "datasheet_rows.toml"), "--run", "x",
+                           "--out", str(tmp_path / "out.rst")]) == 1
