@@ -116,7 +116,8 @@ datasheet-table:
 	@test -n "$(RUN)" || { echo "RUN must name the sign-off run in build/signoff/gomin" >&2; exit 1; }
 	$(PYTHON) -m gomin.datasheet build/signoff/gomin/spec/values.csv \
 	    --rows signoff/gomin.limits.toml signoff/gomin.toml --run "$(RUN)" \
-	    --out doc/electrical.rst
+	    --out doc/electrical.rst --model-runs build/signoff/gomin/spec/model \
+	    --model-out doc/model_parameters.rst
 
 clean:
 	rm -rf build

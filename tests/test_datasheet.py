@@ -57,3 +57,24 @@ def test_missing_file_fails(tmp_path):
     assert datasheet.main([str(tmp_path / "values.csv"), "--rows",
                            str(CASES / "datasheet_rows.toml"), "--run", "x",
                            "--out", str(tmp_path / "out.rst")]) == 1
+
+
+def write_model_runs(folder, drop=None):
+    for corner in datasheet.CORNERS:
+        (folder / corner).mkdir(parents=True)
+        lines = [f"{name} = {index + 0.5}" for index, (name, _, _)
+                 in enumerate(datasheet.MODEL_FIGURES) if name != drop]
+        (folder / corner / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_model_table_lists_every_parameter(tmp_path):
+    write_model_runs(tmp_path)
+    text = datasheet.model_table(tmp_path, "a run")
+    assert text.count("   * - ") == len(datasheet.MODEL_FIGURES) + 1
+    assert "     - 0.5\n" in text
+
+
+def test_model_table_without_a_parameter_fails(tmp_path):
+    write_model_runs(tmp_path, drop="gamma")
+    with pytest.raises(TableError, match="gamma"):
+        datasheet.model_table(tmp_path, "a run")
