@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records datasheet-table clean
+.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records noise-contributions datasheet-table clean
 
 all: netlist gds model
 
@@ -88,6 +88,20 @@ model-records: all
 	$(PYTHON) -m gomin.modelrecords --runs build/model_records --jobs 5 \
 	    --linearity runs/model_linearity.md --sweep runs/model_sweep.md \
 	    --figure doc/figures/gain_vs_level.png
+
+# Noise bench at tt and ss_hot, then its per-source listing by block
+NOISE_CORNERS := tt ss_hot
+
+noise-contributions: all
+	@mkdir -p build/noise_sources
+	date -u '+%Y-%m-%d %H:%M' > build/noise_sources/started.txt
+	for corner in $(NOISE_CORNERS); do \
+	    signoff sim signoff/gomin.toml noise --corner $$corner --samples 0 \
+	        --out build/noise_sources/$$corner -j 1 > build/noise_sources/$$corner.log 2>&1 \
+	        || { cat build/noise_sources/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m gomin.noisesources $(foreach corner,$(NOISE_CORNERS),build/noise_sources/$(corner)/spec/noise/$(corner)) \
+	    --started "$$(cat build/noise_sources/started.txt)" --record runs/noise_contributions.md
 
 # ------------------------------------------------------------------------------
 # Datasheet figures

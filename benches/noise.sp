@@ -25,5 +25,8 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum onoise_spectrum
+* one point makes no integrated plot, so print all reads the per-source plot
+noise v(rfout) vsrc lin 1 2.44e9 2.44e9 1
+print all > noise_sources.txt
 .endc
 .end
