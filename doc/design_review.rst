@@ -89,7 +89,8 @@ fix in the design and the test or run that covers it.
      - vdd and iref must be valid no later than en rises.
      - ``make crossings`` (``runs/crossings.md``): the wake bench with iref
        20 ns late holds the wake row at every crossing, and with vdd ramping
-       under a high en it does not, as listed in ``signoff/pending``.
+       under a high en it does not. That case lies outside the interface
+       conditions of the datasheet, section 4.
    * - 9
      - A loaded Q of 6 does not hold a 10% capacitance shift within 1 dB of
        gain, and the gain was referred to the EMF.

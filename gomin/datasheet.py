@@ -75,11 +75,15 @@ def limit_text(row):
 
 
 def source_text(row, netlists):
+    # signoff labels a run schematic when any cell in it is, and GOMIN's wake
+    # and buffer stay schematic while its core is always the extraction
     if row["figure"].startswith("model."):
         return "model, fitted to the extracted core"
-    if "extracted" in netlists:
+    if netlists <= {"extracted"}:
         return "extracted core"
-    return "schematic"
+    if netlists <= {"extracted", "schematic", "configured"}:
+        return "extracted core, wake and buffer schematic"
+    raise TableError(f"row {row['name']}: unknown netlist {', '.join(sorted(netlists))}")
 
 
 def number(value):

@@ -1,0 +1,398 @@
+.. ==============================================================================
+.. datasheet.rst    GOMIN hard macro datasheet
+.. ==============================================================================
+
+GOMIN 2.44 GHz duty-cycled LNA
+==============================
+
+1. Description
+--------------
+
+GOMIN is a low-noise amplifier hard macro for the 2.44 GHz receive path of an
+IoT radio on IHP SG13G2. An inductively degenerated cascode stage is matched
+to a 50 ohm source and drives a tuned load, and a source follower carries the
+signal to a mixer input of 200 fF. A replica mirror biases the stage from a
+100 uA reference current. The macro is meant to be switched on only for the
+packets that the radio receives, so it wakes to full gain within 250 ns of
+its enable and draws under 1 uA when disabled.
+
+The input stage is sized for the least noise factor rather than for gain.
+Its 60 single-finger input devices set the gate resistance, and their bias
+sits at the minimum of the noise factor against the inversion coefficient.
+At each rising enable a transistor-level one-shot closes fast-charge
+switches across the bias filter for about 100 ns, so the bias settles long
+before the filter's own time constant would allow.
+
+2. Block diagram
+----------------
+
+The macro holds four analog blocks and three lumped coils (Lg, Ls and Ld, a Q
+of 15 at 2.44 GHz), as the diagram below shows. The stage and the bias mirror
+form the drawn core, gomin_core. The coils, the wake block and the buffer sit
+outside it.
+
+.. code-block:: text
+
+    vdd ─────────────────────────┬──────────────────────────────┐
+                                 Ld 5 nH                        │
+    rfin ── Lg 4.5 nH ── gin ────┤                              │
+           ╔═ gomin_core (drawn) ══════════╗                    │
+           ║     ┌───────────────┴──────┐  ║ drn  ┌───────────┐ │
+           ║     │ gomin_lna            ├──╫─────►│ gomin_buf ├─┼──► rfout
+           ║     │ M1 60 x 8 um, M2     │  ║      └──▲─────▲──┘ │
+           ║     └──┬─────────▲─────▲───┘  ║         │vbn  │casc│
+           ║    src │     gate│     │casc  ║         │     │    │
+           ║ iref ──► gomin_bias: replica, Rf, Cf, Rb  │     │    │
+           ╚════════╪═════════╪═════╪══════╝         │     │    │
+                Ls 1.45 nH    │     │                │     │    │
+    en ───────────────► gomin_wake: one-shot, fast-charge switches,
+                        casc driver, vbn switch, power-down pulls
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Block
+     - Function
+     - View in sign-off
+   * - gomin_lna
+     - Cascode stage M1 and M2, Cb, Cex, tank trim and rppd load
+     - Drawn and extracted (in gomin_core)
+   * - gomin_bias
+     - Replica of two M1 units, filter Rf and Cf, gate feed Rb
+     - Drawn and extracted (in gomin_core)
+   * - gomin_wake
+     - One-shot, fast-charge switches, casc driver, vbn switch, pulls
+     - Schematic with estimated wire loads
+   * - gomin_buf
+     - Source follower with a 30-unit sink into the mixer load
+     - Schematic with estimated wire loads
+
+3. Pins
+-------
+
+The macro's pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - rfin
+     - input
+     - RF input, matched to 50 ohm at 2.44 GHz. DC is held at vss through
+       Lg and the source.
+   * - rfout
+     - output
+     - RF output into the mixer's 200 fF. Held at vdd in power-down.
+   * - en
+     - input
+     - Enable, active high, CMOS levels from vdd. A rising edge fires the
+       fast-charge pulse.
+   * - iref
+     - input
+     - Reference current of 100 uA into the pin, which the replica mirror
+       sinks.
+   * - vdd
+     - supply
+     - 1.2 V supply.
+   * - vss
+     - supply
+     - Ground.
+
+4. Operating conditions
+-----------------------
+
+The macro is specified over the conditions in the table below. The five
+sign-off corners combine the process corners with the supply and
+temperature ends: tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V and
+85 C or -40 C, ff_hot and ff_cold at 1.32 V and 85 C or -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current into iref, enabled
+     -
+     - 100
+     -
+     - uA
+   * - Source impedance at rfin
+     -
+     - 50
+     -
+     - ohm
+   * - Load at rfout
+     -
+     - 200
+     -
+     - fF
+
+The interface must meet three conditions:
+
+* vdd must be valid before en rises. With en already high while vdd ramps
+  from 0 V over 1 us, the fast-charge pulse is spent before the supply is in
+  range, and the envelope misses the 1 dB wake limit by 46.6 to 79.3 dB at
+  the crossings of ``make crossings`` (``runs/crossings.md``, runs started
+  on 2026-12-24 at 12:40 UTC). That case is outside these conditions. The
+  first enable after vdd is valid settles within 0.03 dB.
+* iref must be valid no later than the rising edge of en, because the
+  fast-charge pulse charges the bias filter from the replica.
+* iref must be off in power-down. The power-down current is specified with
+  the reference current off.
+
+5. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the specification at each corner, with
+its least and greatest value and its limit, followed by the project's own
+rows (bias settling, fast-charge switches and pulse, replica mirror and the
+model's own gain). Rows with samples are the 20 fixed-seed mismatch samples
+at tt. Transistor figures come from the extracted core with the wake and
+buffer blocks as schematics with estimated wire loads. Model figures come
+from the Verilog-A model fitted at the same corner (section 9). The table is
+generated by ``make datasheet-table`` from the run of ``signoff run
+signoff/gomin.toml`` started on 2026-12-24 at 16:12 UTC, which ended in
+``SIGNOFF OPEN`` with every failed row on the pending list.
+
+.. include:: electrical.rst
+
+Every row of the specification is met. The two replica mirror rows of the
+project's own miss their 5% limits (-11.9% to +23.6% over the corners and
+-8.4% to +12.0% under mismatch) and are listed in ``signoff/pending`` after
+three recorded attempts. The mirror error moves the stage current, and every
+gain, noise and wake row above is met with it.
+
+6. Layout
+---------
+
+The drawn core gomin_core measures 16,363 um2 (``gomin_core.area_um2`` from
+the run of ``signoff run signoff/gomin_core.toml`` started on 2026-12-24 at
+10:59 UTC, which ended in ``SIGNOFF PASS``), with zero DRC errors, an LVS
+match and 281 fF of extracted wiring. The input array is two rows of 30
+shared-diffusion fingers with the two replica units at the centre and a
+dummy at each end, the cascode halves sit over the rows on one short stack
+bus, and a tie ring surrounds the transistors. The figure below is drawn by
+``make layout-figure``.
+
+.. image:: figures/gomin_core.png
+   :width: 60%
+
+7. Noise contributions
+----------------------
+
+The table below gives each block's share of F - 1 at 2.44 GHz, from ngspice's
+per-source .noise listing of the ``noise`` bench at tt and ss_hot (``make
+noise-contributions``, runs started 2026-12-24 at 16:01 UTC, recorded in
+``runs/noise_contributions.md``). Each source is referred to the input and
+divided by the noise of the 50 ohm source at 290 K, so the shares add up to
+F - 1. Capacitors, the coils' inductors and the ideal bench sources make no
+noise in the listing, so the reference current's noise is not in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Source
+     - tt, F - 1
+     - tt, share
+     - ss_hot, F - 1
+     - ss_hot, share
+   * - Input device M1, 60 fingers
+     - 0.1905
+     - 35.5 %
+     - 0.2416
+     - 33.4 %
+   * - Input coil Lg
+     - 0.0952
+     - 17.8 %
+     - 0.1136
+     - 15.7 %
+   * - Output buffer
+     - 0.0666
+     - 12.4 %
+     - 0.1205
+     - 16.7 %
+   * - Tank resistor Rp
+     - 0.0551
+     - 10.3 %
+     - 0.0688
+     - 9.5 %
+   * - Cascode M2
+     - 0.0507
+     - 9.4 %
+     - 0.0763
+     - 10.6 %
+   * - Load coil Ld
+     - 0.0273
+     - 5.1 %
+     - 0.0377
+     - 5.2 %
+   * - Source coil Ls
+     - 0.0215
+     - 4.0 %
+     - 0.0254
+     - 3.5 %
+   * - Wake block
+     - 0.0208
+     - 3.9 %
+     - 0.0267
+     - 3.7 %
+   * - Bias network
+     - 0.0083
+     - 1.5 %
+     - 0.0110
+     - 1.5 %
+   * - Other (MIM series resistance, extraction's floating-net resistors)
+     - 0.0006
+     - 0.1 %
+     - 0.0008
+     - 0.1 %
+   * - Total, F - 1
+     - 0.5365
+     - 100 %
+     - 0.7224
+     - 100 %
+   * - NF
+     - 1.87 dB
+     -
+     - 2.36 dB
+     -
+
+The input device and Lg's loss dominate, as the sizing for least noise factor
+intends. The buffer's share grows at ss_hot, where the follower's
+transconductance falls with the slow process and the heat.
+
+8. Curves
+---------
+
+The curves below are drawn by make targets from runs of the benches. Each
+figure carries the bench, the corners and the end time of its runs.
+
+S11 and gain from 2.0 to 3.0 GHz at the five corners, with the 50 ohm source
+and the 200 fF load, are drawn by ``make figures`` from the ``sp`` bench
+(runs ended 2026-12-24 at 15:15 UTC).
+
+.. image:: figures/s11_gain.png
+
+The noise figure from 2.0 to 3.0 GHz comes from the ``noise`` bench in the
+same make run.
+
+.. image:: figures/nf.png
+
+The wake envelope at ss_cold, for four rising edges of en after different
+sleep times, comes from the ``wake`` bench in the same make run. The gain
+enters the 1 dB band 117 ns after enable, when the fast-charge pulse ends,
+and the settled gain is 20.58 dB (runs ended 2026-12-24 at 15:28 UTC).
+
+.. image:: figures/wake_ss_cold.png
+
+The gain against input level at tt is drawn from the model by ``make
+model-records`` (started on 2026-12-24 at 16:32 UTC, recorded in
+``runs/model_linearity.md``). Two equal tones at 2.44 and 2.441 GHz give an
+IIP3 of 6.1 to 7.1 dBm over the corners at -15 dBm a tone, where the
+third-order products still rise 3 dB/dB. The model's gain expands by about
+1.6 dB up to +5 dBm and shows no 1 dB compression point (section 9.3).
+
+.. image:: figures/gain_vs_level.png
+
+9. Model
+--------
+
+The behavioural model ``model/gomin.va`` is continuous-time Verilog-A for
+OpenVAF, with the ports rfin, rfout, vdd and vss. It is a small-signal
+circuit around the bias point with one nonlinearity, and the model bench
+``model`` of ``signoff/gomin.toml`` refits it at every corner from block runs
+at that corner.
+
+9.1 Equations
+~~~~~~~~~~~~~
+
+The input loop holds Lg with its loss, the route capacitances, Cb, the outer
+gate's shunt to ground (cg, gp), Cex from the outer gate to the source, R_G
+to the inner gate, Cgs to the source and Cgd to the cascode's source node
+(stack). The source returns through Ls with its loss and the source node's
+capacitance. With v\ :sub:`gs` across Cgs, the channel current from the
+stack into the source is
+
+    i\ :sub:`ch` = gm v\ :sub:`gs` + g3 v\ :sub:`gs`\ :sup:`3` - gmb v\ :sub:`s` + gds (v\ :sub:`stack` - v\ :sub:`s`)
+
+The stack node holds gst and cst to ground, and the cascode draws from the
+drain
+
+    i\ :sub:`casc` = -gcasc v\ :sub:`stack` + gds2 (v\ :sub:`drn` - v\ :sub:`stack`) + cds2 d(v\ :sub:`drn` - v\ :sub:`stack`)/dt
+
+The tank is Ld with its loss in parallel with gt and ctk, which hold the
+rppd, the trim capacitor, the buffer's input and the rest of the drain. The
+follower is a Norton source into rfout, gf v\ :sub:`drn` in parallel with
+go and co. The input match follows from these elements; at resonance its
+real part is about gm Ls / (Cgs + Cex) less what the gate's shunt to ground
+and Cgd take.
+
+Every resistor makes 4kT/R of thermal noise (the coils' losses, R_G, gp and
+the tank), the channel makes 4kT gamma gm, and the follower adds its
+measured output noise current at rfout. The model uses no cross, timer,
+transition, idtmod or absdelay. Each term is a separate contribution,
+because OpenVAF dropped a branch whose terms were summed (failure note 21).
+
+9.2 Parameter fit
+~~~~~~~~~~~~~~~~~
+
+The parameters come from block runs at the corner, never from the whole
+circuit's gain:
+
+* The stage bench (``benches/blocks/stage.sp``) holds the drawn core with the
+  wake block and the buffer attached as in operation, and drives in turn the
+  gate, the source, the stack node (1 A) and the drain at 2.44 GHz with the
+  other ports at AC ground. The five-node circuit of section 9.1 is fitted
+  by least squares to the 16 complex port currents and stack voltages, with
+  Cex fixed from a copy of its MIM.
+* gamma is the drain short-circuit noise of the same bench, less the tank's
+  and R_G's shares through the fitted circuit, over 4kT gm.
+* g3 is the cubic coefficient of a fifth-order fit to the drain current over
+  60 mV either side of the bias, scaled by the RF gm over the DC gm.
+* The buffer block bench (``benches/blocks/buf.sp``) gives the follower's
+  gain into 200 fF, its output admittance and its output noise.
+* The coils and route capacitors are read from ``spice/gomin_macro.spice``,
+  and the coils' Q from a 1 nH coil run.
+* The noise tool computes Rv and Fmin of the stage from the fitted gm,
+  Cgs + Cex, R_G and gamma. The model's NF is printed beside the
+  transistors' .noise figure at the same corner.
+
+9.3 Parameters and agreement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the fitted parameters and the model's figures at each
+corner, from the model bench of the same sign-off run (started on 2026-12-24 at
+16:12 UTC).
+
+.. include:: model_parameters.rst
+
+The model's gain lies 0.23 to 0.27 dB above the transistors' at 2.44 GHz, and
+it tracks S11 and gain from 2.0 to 3.0 GHz (``runs/model_sweep.md``). Its NF
+reads 0.2 to 0.4 dB below the transistors', because no noise reaches its
+gate from the bias feed or the wake switches (failure note 23), so the NF
+rows are taken from the transistors only. With g3 positive at every corner
+(the stage is in moderate inversion), the cubic term expands the gain at
+high levels and the model shows no 1 dB compression point
+(``runs/model_linearity.md``). The circuit's own compression, set by the
+cascode's and the follower's headroom, is not in the model.

@@ -9,6 +9,10 @@ switches across the bias filter, so the stage reaches full gain well inside
 250 ns and the radio can sleep between packets. The macro runs from one 1.2 V
 supply (1.08 to 1.32 V, -40 to 85 C).
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). GOMIN has no logic
+block: the one-shot and its gates are transistor-level parts of the wake
+block, so there is no logic bench and no OpenROAD flow.
+
 ## 1. Block diagram
 
 The macro holds four analog leaf blocks and three lumped coils (Lg, Ls and Ld,
@@ -36,18 +40,16 @@ gomin_core (`layout/gomin_core.tcl`), and the coils stay outside it.
 
 The table below gives the worst figure of each row of the specification over
 the corners that the row names, from the run of `signoff run
-signoff/gomin.toml` started on 2026-12-24 at 10:53 UTC. In that run the core
-is the extraction of its layout (capacitance only) and the wake and buffer
-blocks are their schematics with estimated wire loads, so every transistor
-figure below comes from the extracted core. It ended in `SIGNOFF FAIL`
-because 2 of the 20 mismatch samples of the pulse bench stopped with
-'timestep too small'; that bench now runs with gear integration and its 20
-samples read 92.8 to 100.3 ns in a `signoff sim` run made after it, and a
-clean clone's CI repeats the whole run.
+signoff/gomin.toml` started on 2026-12-24 at 16:12 UTC, which ended in
+`SIGNOFF OPEN` with every failed row on the pending list. In that run the
+core is the extraction of its layout (capacitance only) and the wake and
+buffer blocks are their schematics with estimated wire loads, so every
+transistor figure below comes from the extracted core. The datasheet gives
+every corner of every row.
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
-| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 19.66 dB | ss_hot | extracted core |
+| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 19.65 dB | ss_hot | extracted core |
 | Noise figure at 2.44 GHz | at most 4 dB | 2.36 dB | ss_hot | extracted core |
 | Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -12.39 dB | ff_hot | extracted core |
 | Active supply power | at most 10 mW | 5.37 mW | tt | extracted core |
@@ -55,21 +57,25 @@ clean clone's CI repeats the whole run.
 | Envelope error from 250 ns after enable | at most 1 dB | 0.019 dB | ss_hot | extracted core |
 | Least Rollett K, 0.1 to 10 GHz | at least 1 | 61.3 | ff_hot | extracted core |
 | Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 19.33 dB (20.94 dB at tt) | ss_hot | extracted core |
-| Model gain against the transistors' | at most 0.5 dB | not measured: the model is not written yet | | |
+| Model gain against the transistors' | at most 0.5 dB | 0.27 dB | ff_hot | model against extracted core |
 | Gain under mismatch, 20 samples | at least 12 dB | 20.72 dB | tt sample 8 | extracted core |
 | Input reflection under mismatch | at most -8 dB | -15.43 dB | tt sample 8 | extracted core |
 | Noise figure under mismatch | at most 4 dB | 1.95 dB | tt sample 8 | extracted core |
 | Active power under mismatch | at most 10 mW | 5.93 mW | tt sample 10 | extracted core |
-| IIP3, stretch | at least -10 dBm | not measured: it comes from the model | | |
+| IIP3, stretch | at least -10 dBm | 5.30 dBm | tt | model |
 | Noise figure at tt, stretch | at most 3 dB | 1.87 dB | tt | extracted core |
-| Core noise figure (signoff/gomin_core.toml) | at most 4 dB | 1.84 dB | ss_hot | extracted core |
+| Core noise figure (signoff/gomin_core.toml, run started 10:59 UTC) | at most 4 dB | 1.84 dB | ss_hot | extracted core |
 
 The project's own rows in the same run hold the bias settling within 2 mV
 (worst 0.27 mV), the fast-charge switches' R_on C under 3 ns (worst 2.21 ns at
-ss_cold), their charge injection within 1 mV (worst 0.72 mV at ff_cold) and
-the pulse within 60 to 150 ns (77.9 to 118.3 ns). The replica mirror misses
-its 5% rows (-11.9% at ss_cold, +23.6% at ff_hot, -8.4% to +12.0% under
-mismatch) and is listed in `signoff/pending` after three recorded attempts.
+ss_cold), their charge injection within 1 mV (worst 0.72 mV at ff_cold), the
+pulse within 60 to 150 ns (77.9 to 118.3 ns) and the model's own gain at
+12 dB or more (worst 20.37 dB at ss_hot). The replica mirror misses its 5%
+rows (-11.9% at ss_cold, +23.6% at ff_hot, -8.4% to +12.0% under mismatch)
+and is listed in `signoff/pending` after three recorded attempts. The three
+planted faults (the rfout pull in power-down, and the buffer's wiring
+capacitor entered as 10 pF, once against the gain row and once against the
+model's own gain) were each caught in the same run.
 
 The drawn core below is 16,363 um2 with 281 fF of extracted wiring, and
 `signoff run signoff/gomin_core.toml` (started 10:59 UTC) ended in
@@ -90,23 +96,30 @@ node shares each drain diffusion between two fingers.
 | Im(Y11)/omega at M1's gate, less Cex | 1076 fF | 808 fF |
 | Stack node capacitance | 257 fF | 168 fF |
 
-Rows not met, parts of the specification not built yet and cases outside the
-interface conditions (the vdd ramp under a high en) are listed in
-`signoff/pending`, which CI prints. `make crossings` records the block benches
+Rows not met are listed in `signoff/pending`, which CI prints. The vdd ramp
+under a high en, which misses the wake row at every crossing, lies outside
+the interface conditions of the datasheet (vdd valid before en rises). `make crossings` records the block benches
 at the crossings of the specification's ranges in `runs/crossings.md`.
 
 ## 3. Set-up
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
-ngspice 45 with the IHP SG13G2 OSDI models, xschem, Magic, GNU make, patch
+ngspice 45 with the IHP SG13G2 OSDI models, OpenVAF, xschem, Magic, GNU make, patch
 and Python 3.11 with its venv module. KLayout's Python package comes from
 `requirements.txt`. `$PDK_ROOT` must hold `ihp-sg13g2`. The two
 commands are:
 
 | Command       | What it does |
 |---------------|--------------|
-| `make signoff` | Netlists the schematics, draws the core's GDS and runs `signoff run` whole on each configuration in `signoff/`, the main job |
-| `make test`    | Runs the pytest suite of the noise tool, the IC sweep, the post scripts, the crossing record and the EXTBlock step |
+| `make signoff` | Netlists the schematics, draws the core's GDS, compiles the model and runs `signoff run` whole on each configuration in `signoff/`, the main job |
+| `make test`    | Runs the pytest suite of the noise tool, the IC sweep, the post scripts, the model fit, the records, the crossing record and the EXTBlock step |
+
+Longer records are make targets that write to `runs/` and `doc/figures/`:
+`make model-records` (model linearity, and model against transistors from
+2.0 to 3.0 GHz), `make noise-contributions` (the .noise listing by block at
+tt and ss_hot), `make figures` (the datasheet's curves), `make crossings`,
+`make ic-sweep` and, after a whole sign-off run, `make datasheet-table
+RUN="..."` (the datasheet's electrical and model tables).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that all that failed is on the pending list.
@@ -125,11 +138,12 @@ The sources are laid out as the table below shows.
 | Path | Contents |
 |------|----------|
 | `xschem/` | Leaf schematics and symbols: gomin_lna, gomin_bias, gomin_wake, gomin_buf |
-| `spice/` | `gomin.spice` (top level), `gomin_core.spice` (drawn core) and `gomin_coil.spice` (Q-15 coil), hand-written |
+| `spice/` | `gomin.spice` (includes), `gomin_macro.spice` (top level with its routes), `gomin_core.spice` (drawn core) and `gomin_coil.spice` (Q-15 coil), hand-written |
+| `model/` | `gomin.va`, the Verilog-A model for OpenVAF |
 | `layout/` | `gomin_core.tcl` (Magic script of the core), `extblock.py` (adds the EXTBlock layer that Magic leaves out) and `picture.py` (layout figure) |
-| `benches/` | Row benches (sp, noise, power, pd, wake) and block benches in `benches/blocks/` |
-| `gomin/` | Noise tool, IC sweep and the post scripts |
+| `benches/` | Row benches (sp, noise, power, pd, wake), block benches in `benches/blocks/` and the model's own decks in `benches/model/` |
+| `gomin/` | Noise tool, IC sweep, post scripts, the model fit and bench (`model.py`, `modelbench.py`) and the record and datasheet scripts |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | Configurations of the macro and the drawn core, the locked limits copies and the pending list |
-| `doc/` | Design review table, design failures and figures |
-| `runs/` | Recorded sweeps (`make ic-sweep`) |
+| `doc/` | Datasheet, design review table, design failures and figures |
+| `runs/` | Recorded sweeps and records of the make targets above |
