@@ -34,19 +34,19 @@ outside it.
 .. code-block:: text
 
     vdd ─────────────────────────┬──────────────────────────────┐
-                                 Ld 5 nH                        │
-    rfin ── Lg 4.5 nH ── gin ────┤                              │
-           ╔═ gomin_core (drawn) ══════════╗                    │
-           ║     ┌───────────────┴──────┐  ║ drn  ┌───────────┐ │
-           ║     │ gomin_lna            ├──╫─────►│ gomin_buf ├─┼──► rfout
-           ║     │ M1 60 x 8 um, M2     │  ║      └──▲─────▲──┘ │
-           ║     └──┬─────────▲─────▲───┘  ║         │vbn  │casc│
-           ║    src │     gate│     │casc  ║         │     │    │
-           ║ iref ──► gomin_bias: replica, Rf, Cf, Rb  │     │    │
-           ╚════════╪═════════╪═════╪══════╝         │     │    │
-                Ls 1.45 nH    │     │                │     │    │
-    en ───────────────► gomin_wake: one-shot, fast-charge switches,
-                        casc driver, vbn switch, power-down pulls
+                                 Ld 5 nH                         │
+    rfin ── Lg 4.5 nH ── gin ────┤                               │
+           ╔═ gomin_core (drawn) ═══════════╗                    │
+           ║     ┌───────────────┴──────┐   ║ drn  ┌───────────┐ │
+           ║     │ gomin_lna            ├───╫─────►│ gomin_buf ├─┼──► rfout (200 fF)
+           ║     │ M1 60 x 8 um, M2     │   ║      └──▲─────▲──┘ │
+           ║     └──┬─────────▲─────▲───┘   ║         │vbn  │casc│
+           ║    src │     gate│     │casc   ║         │     │    │
+           ║ iref ──► gomin_bias: replica, Rf, Cf, Rb║  │     │    │
+           ╚════════╪═════════╪═════╪═══════╝         │     │    │
+                Ls 1.45 nH    │     │                 │     │    │
+    en ───────────────► gomin_wake: one-shot, fast-charge switches, casc driver,
+                                    vbn switch, power-down pulls
 
 The blocks are listed in the table below.
 
@@ -110,7 +110,8 @@ The macro's pins are listed in the table below.
 The macro is specified over the conditions in the table below. The five
 sign-off corners combine the process corners with the supply and
 temperature ends: tt at 1.2 V and 27 C, ss_hot and ss_cold at 1.08 V and
-85 C or -40 C, ff_hot and ff_cold at 1.32 V and 85 C or -40 C.
+85 C or -40 C with worst-case resistors and capacitors, ff_hot and ff_cold
+at 1.32 V and 85 C or -40 C with best-case resistors and capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +154,8 @@ The interface must meet three conditions:
   from 0 V over 1 us, the fast-charge pulse is spent before the supply is in
   range, and the envelope misses the 1 dB wake limit by 46.6 to 79.3 dB at
   the crossings of ``make crossings`` (``runs/crossings.md``, runs started
-  on 2026-12-24 at 12:40 UTC). That case is outside these conditions. The
-  first enable after vdd is valid settles within 0.03 dB.
+  on 2026-12-24 at 12:40 UTC). That case is outside these conditions. With
+  vdd valid first, the wake row holds at every corner (section 5).
 * iref must be valid no later than the rising edge of en, because the
   fast-charge pulse charges the bias filter from the replica.
 * iref must be off in power-down. The power-down current is specified with
@@ -310,8 +311,10 @@ The gain against input level at tt is drawn from the model by ``make
 model-records`` (started on 2026-12-24 at 16:32 UTC, recorded in
 ``runs/model_linearity.md``). Two equal tones at 2.44 and 2.441 GHz give an
 IIP3 of 6.1 to 7.1 dBm over the corners at -15 dBm a tone, where the
-third-order products still rise 3 dB/dB. The model's gain expands by about
-1.6 dB up to +5 dBm and shows no 1 dB compression point (section 9.3).
+third-order products still rise 3 dB/dB. The model bench's own iip3 row
+takes the highest of its three levels (-30, -25 and -20 dBm) and reads
+5.3 dBm at tt. The model's gain expands by about 1.6 dB up to +5 dBm and
+shows no 1 dB compression point (section 9.3).
 
 .. image:: figures/gain_vs_level.png
 
@@ -344,8 +347,8 @@ drain
 The tank is Ld with its loss in parallel with gt and ctk, which hold the
 rppd, the trim capacitor, the buffer's input and the rest of the drain. The
 follower is a Norton source into rfout, gf v\ :sub:`drn` in parallel with
-go and co. The input match follows from these elements; at resonance its
-real part is about gm Ls / (Cgs + Cex) less what the gate's shunt to ground
+go and co. The input match follows from these elements. At resonance its
+real part is about gm Ls / (Cgs + Cex), less what the gate's shunt to ground
 and Cgd take.
 
 Every resistor makes 4kT/R of thermal noise (the coils' losses, R_G, gp and
@@ -389,9 +392,8 @@ corner, from the model bench of the same sign-off run (started on 2026-12-24 at
 
 The model's gain lies 0.23 to 0.27 dB above the transistors' at 2.44 GHz, and
 it tracks S11 and gain from 2.0 to 3.0 GHz (``runs/model_sweep.md``). Its NF
-reads 0.2 to 0.4 dB below the transistors', because no noise reaches its
-gate from the bias feed or the wake switches (failure note 23), so the NF
-rows are taken from the transistors only. With g3 positive at every corner
+reads 0.2 to 0.4 dB below the transistors' (failure note 23), so the NF rows
+are taken from the transistors only. With g3 positive at every corner
 (the stage is in moderate inversion), the cubic term expands the gain at
 high levels and the model shows no 1 dB compression point
 (``runs/model_linearity.md``). The circuit's own compression, set by the

@@ -255,9 +255,12 @@ gain is 0.23 to 0.27 dB above the transistors' at the five corners
 
 The model's NF reads 0.21 to 0.36 dB below the transistors' at the five
 corners in the same run as note 22 (1.58 against 1.87 dB at tt). The channel
-term gamma lumps every drain noise source, cascode included, but no noise
-reaches the model's gate from the bias feed or from the wake switches. A
-scratch run of the stage at tt (build/model_try, near 15:20 UTC) read a gate
-short-circuit noise of 3.4 pA/sqrt(Hz), already below what the model's R_G
-and channel send there, so a lumped gate source would have to be negative. The NF from the model is therefore quoted beside the
+term gamma lumps every drain noise source, cascode included. The per-source
+listing of ``make noise-contributions`` (runs started 2026-12-24 at
+16:01 UTC) gives the wake block and the bias network 5.4% of F - 1 at tt,
+about 0.08 dB, and the model has no source for them. Where the rest goes was
+not found. A scratch run of the stage at tt (build/model_try, near
+15:20 UTC) read a gate short-circuit noise of 3.4 pA/sqrt(Hz), already below
+what the model's R_G and channel send there, so a lumped gate source cannot
+make up the difference. The NF from the model is therefore quoted beside the
 transistors' and is not a row. Not fixed.
