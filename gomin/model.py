@@ -47,15 +47,18 @@ class ModelError(Exception):
 # Reading runs
 # ==============================================================================
 
-def read_printed(path, names):
-    """Values printed by ngspice as 'name = number'; each name must appear."""
+def read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise ModelError(f"{path}: cannot be read ({error.strerror})") from None
 
+
+def read_printed(path, names):
+    """Values printed by ngspice as 'name = number'; each name must appear."""
     values = {}
+    lines = read_lines(path)
     for number, line in enumerate(lines, start=1):
         match = re.match(r"^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$", line)
         if not match or match.group(1) not in names:
@@ -84,14 +87,8 @@ def spice_number(text):
 
 def read_macro(path):
     """Coil values and route capacitors of the macro's own netlist."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot be read ({error.strerror})") from None
-
     found = {}
-    for line in lines:
+    for line in read_lines(path):
         fields = line.split()
         if len(fields) < 5 or line.startswith("*"):
             continue

@@ -11,7 +11,7 @@ import pytest
 
 from gomin import figures, twoport
 from gomin.wrdata import PostError, read_wrdata
-from post_io import write_wrdata
+from post_io import bench_zparams, write_wrdata
 from test_envelope import wake_record, wake_time
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,20 +24,16 @@ OMEGA_C = 2 * np.pi * FREQUENCY * LOAD_FARAD
 
 def sp_folder(folder, frequency, macro_y, printed_gain_db):
     """zparams.txt as the sp bench writes it, with the terminations in place."""
-    frequency = np.asarray(frequency, dtype=float)
-    network = np.array(macro_y, dtype=complex)
-    network[:, 0, 0] += 1 / SOURCE_OHM
-    network[:, 1, 1] += 2j * np.pi * frequency * LOAD_FARAD
-    z = np.linalg.inv(network)
-    columns = {"frequency": frequency}
-    for row in (1, 2):
-        for column in (1, 2):
-            columns[f"re_z{row}{column}"] = z[:, row - 1, column - 1].real
-            columns[f"im_z{row}{column}"] = z[:, row - 1, column - 1].imag
+    columns = bench_zparams(frequency, macro_y, SOURCE_OHM, LOAD_FARAD)
     folder.mkdir(parents=True, exist_ok=True)
     write_wrdata(folder / "zparams.txt", columns)
     (folder / "run.log").write_text(f"gain_db             =  {printed_gain_db:.6e}\n"
                                     f"s11_db              =  -9.0e+00 at=  2.4e+09\n")
+    z = np.empty((len(columns["frequency"]), 2, 2), dtype=complex)
+    for row in (1, 2):
+        for column in (1, 2):
+            z[:, row - 1, column - 1] = (columns[f"re_z{row}{column}"]
+                                         + 1j * columns[f"im_z{row}{column}"])
     return folder, z
 
 

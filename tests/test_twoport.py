@@ -13,7 +13,7 @@ import pytest
 import skrf
 
 from gomin import twoport
-from post_io import printed_figures, write_wrdata
+from post_io import bench_zparams, printed_figures, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 RC_DECK = ROOT / "tests" / "cases" / "twoport_rc_pi.sp"
@@ -25,16 +25,7 @@ COLUMNS = ["frequency", "re_z11", "im_z11", "re_z21", "im_z21",
 
 def bench_file(path, frequency, macro_y, order=COLUMNS):
     # The bench sees the macro with 50 ohm across port 1 and 200 fF on port 2.
-    frequency = np.asarray(frequency, dtype=float)
-    network = np.array(macro_y, dtype=complex)
-    network[:, 0, 0] += 1 / SOURCE_OHM
-    network[:, 1, 1] += 2j * np.pi * frequency * LOAD_FARAD
-    z = np.linalg.inv(network)
-    columns = {"frequency": frequency}
-    for row in (1, 2):
-        for column in (1, 2):
-            columns[f"re_z{row}{column}"] = z[:, row - 1, column - 1].real
-            columns[f"im_z{row}{column}"] = z[:, row - 1, column - 1].imag
+    columns = bench_zparams(frequency, macro_y, SOURCE_OHM, LOAD_FARAD)
     write_wrdata(path, {name: columns[name] for name in order})
     return path
 
