@@ -209,28 +209,23 @@ def stage_response(elements, omega, held, injected):
     return voltages, matrix @ voltages
 
 
+STAGE_RUNS = (("gate", {GATE: 1.0, SOURCE: 0.0, DRAIN: 0.0}, {}),
+              ("src", {GATE: 0.0, SOURCE: 1.0, DRAIN: 0.0}, {}),
+              ("stack", {GATE: 0.0, SOURCE: 0.0, DRAIN: 0.0}, {STACK: 1.0}),
+              ("drn", {GATE: 0.0, SOURCE: 0.0, DRAIN: 1.0}, {}))
+OBSERVED = {"gate": "gate", "source": "src", "drain": "drn", "stack": "stack"}
+
+
 def _stage_runs(values, series):
     """Measured runs as (held, injected, observations)."""
-    gate = {"gate": _complex(values, "gate_gate") - series,
-            "source": _complex(values, "gate_src"),
-            "drain": _complex(values, "gate_drn"),
-            "stack": _complex(values, "gate_stack")}
-    source = {"gate": _complex(values, "src_gate"),
-              "source": _complex(values, "src_src"),
-              "drain": _complex(values, "src_drn"),
-              "stack": _complex(values, "src_stack")}
-    stack = {"gate": _complex(values, "stack_gate"),
-             "source": _complex(values, "stack_src"),
-             "drain": _complex(values, "stack_drn"),
-             "stack": _complex(values, "stack_stack")}
-    drain = {"gate": _complex(values, "drn_gate"),
-             "source": _complex(values, "drn_src"),
-             "drain": _complex(values, "drn_drn"),
-             "stack": _complex(values, "drn_stack")}
-    return [({GATE: 1.0, SOURCE: 0.0, DRAIN: 0.0}, {}, gate),
-            ({GATE: 0.0, SOURCE: 1.0, DRAIN: 0.0}, {}, source),
-            ({GATE: 0.0, SOURCE: 0.0, DRAIN: 0.0}, {STACK: 1.0}, stack),
-            ({GATE: 0.0, SOURCE: 0.0, DRAIN: 1.0}, {}, drain)]
+    runs = []
+    for run, held, injected in STAGE_RUNS:
+        observed = {key: _complex(values, f"{run}_{suffix}")
+                    for key, suffix in OBSERVED.items()}
+        if run == "gate":
+            observed["gate"] -= series
+        runs.append((held, injected, observed))
+    return runs
 
 
 def _predict(elements, omega, held, injected):
