@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records noise-contributions datasheet-table clean
+.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records noise-contributions datasheet-table linearity clean
 
 all: netlist gds model
 
@@ -80,14 +80,19 @@ ic-sweep:
 crossings: all
 	$(PYTHON) -m gomin.crossings --out build/crossings --record runs/crossings.md
 
-# Model bench at every corner, then long model runs from its fits
+# Model bench at every corner, then long model runs from its fits and the im3
+# bench's one-tone case on the transistors at tt. Each job is one ngspice run
+# on one thread.
+MODEL_JOBS ?= 4
+
 model-records: all
 	rm -rf build/model_records
-	signoff sim signoff/gomin.toml model --samples 0 -j 5 --out build/model_records \
+	date -u '+%Y-%m-%d %H:%M' > build/model_records.started
+	signoff sim signoff/gomin.toml model --samples 0 -j $(MODEL_JOBS) --out build/model_records \
 	    > build/model_records.log 2>&1 || { cat build/model_records.log; exit 1; }
-	$(PYTHON) -m gomin.modelrecords --runs build/model_records --jobs 5 \
+	$(PYTHON) -m gomin.modelrecords --runs build/model_records --jobs $(MODEL_JOBS) \
 	    --linearity runs/model_linearity.md --sweep runs/model_sweep.md \
-	    --figure doc/figures/gain_vs_level.png
+	    --figure doc/figures/gain_vs_level.png --started "$$(cat build/model_records.started)"
 
 # Noise bench at tt and ss_hot, then its per-source listing by block
 NOISE_CORNERS := tt ss_hot
@@ -102,6 +107,26 @@ noise-contributions: all
 	done
 	$(PYTHON) -m gomin.noisesources $(foreach corner,$(NOISE_CORNERS),build/noise_sources/$(corner)/spec/noise/$(corner)) \
 	    --started "$$(cat build/noise_sources/started.txt)" --record runs/noise_contributions.md
+
+# im3 and sp at every corner, im3 at tt with two tones of -40 dBm for the
+# products' slope, and the model bench at tt, the three at once on 7 cores
+linearity: all
+	rm -rf build/linearity && mkdir -p build/linearity
+	date -u '+%Y-%m-%d %H:%M UTC' > build/linearity/started.txt
+	signoff sim signoff/gomin.toml im3 sp --samples 0 -j 5 --out build/linearity/corners \
+	    > build/linearity/corners.log 2>&1 & corners=$$!; \
+	signoff sim signoff/gomin.toml im3 --corner tt --samples 0 -j 1 --at pair_dbm=-40 \
+	    --out build/linearity/second > build/linearity/second.log 2>&1 & second=$$!; \
+	signoff sim signoff/gomin.toml model --corner tt --samples 0 -j 1 \
+	    --out build/linearity/model > build/linearity/model.log 2>&1 & model=$$!; \
+	status=0; \
+	wait $$corners || { cat build/linearity/corners.log; status=1; }; \
+	wait $$second || { cat build/linearity/second.log; status=1; }; \
+	wait $$model || { cat build/linearity/model.log; status=1; }; \
+	exit $$status
+	$(PYTHON) -m gomin.linearity --runs build/linearity/corners --second build/linearity/second \
+	    --model build/linearity/model --run "the runs started $$(cat build/linearity/started.txt)" \
+	    --table doc/linearity.rst --record runs/linearity.md
 
 # ------------------------------------------------------------------------------
 # Datasheet figures

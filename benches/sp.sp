@@ -57,5 +57,14 @@ let im_z22 = imag(ac3.v(rfout))
 set wr_singlescale
 set wr_vecnames
 wrdata zparams.txt re_z11 im_z11 re_z21 im_z21 re_z12 im_z12 re_z22 im_z22
+
+* input match from 2.0 to 3.0 GHz, for the frequency of its null
+alter @iport2[acmag] = 0
+alter @vsrc[acmag] = 1
+ac lin 201 2.0e9 3.0e9
+let s11_wide = db(2*v(rfin)-1)
+meas ac s11_null_hz min_at s11_wide from=2.0e9 to=3.0e9
+let s11_null_ghz = s11_null_hz/1e9
+print s11_null_ghz
 .endc
 .end

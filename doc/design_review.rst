@@ -220,9 +220,11 @@ the design and the run that covers it.
      - A 0 dBm tone stops ngspice's transient with 'timestep too small' under
        the trapezoidal method, while the circuit recovers.
      - minor
-     - A strong-signal bench will take gear integration. The strong-signal
+     - A strong-signal bench takes gear integration. The strong-signal
        mode is later work.
-     - No bench holds a strong tone yet, and no such run was made here.
+     - The ``im3`` bench's -20 dBm tone at every corner, and the transistors'
+       one-tone runs of ``make model-records`` up to 0 dBm at tt, which
+       complete under gear (``runs/model_linearity.md``).
    * - 20
      - The routes between the core and the coils and other blocks stay
        outside the layout and lose their estimated loads.
@@ -231,12 +233,98 @@ the design and the run that covers it.
        and iref.
      - The ``sp`` and ``noise`` rows with the core extracted.
 
-4. Changes to the plan
+4. Review of the built specification
+------------------------------------
+
+Once the specification was built, the extracted core's netlist, the layout,
+the benches at every corner and a clean clone's CI run were read, and decks
+of the review's own ran a two-tone and a one-tone case on the transistors and
+the gate network with and without the extraction. The plan beyond the
+specification (large signals, the bypass gain step, the rest of the macro
+drawn) was then read by hand against the netlists, the noise record and the
+sign-off command's help. Findings 21 to 24 concern the bypass gain step and
+the drawing of the wake, buffer and bypass blocks, which follow this work, so
+no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Pulling casc down in bypass would also turn off the buffer's footer
+       and the replica cascode, so the sink loses its path and the reference
+       climbs to its compliance.
+     - serious
+     - Only the stage's own devices turn off in bypass. The footer and the
+       replica cascode follow en alone.
+     - Not built yet. The bypass gain step is later work, whose byp_gain and
+       byp_switch rows are to cover it.
+   * - 22
+     - The buffer's noise stays at drn while the gain ahead of it falls, so
+       a bypass NF of 12 dB could not be met even with a noiseless path.
+     - serious
+     - Bypass gain window of -6 to -2 dB and a bypass NF row of 18 dB.
+     - Not built yet. The bypass gain step's byp_nf row is to cover it.
+   * - 23
+     - A bypass switch biased away from the rails has too little gate drive
+       at ss_cold and 1.08 V.
+     - serious
+     - An NMOS switch with its channel at gin's 0 V and its gate at vdd, and
+       at most about 0.3 pF added at gin.
+     - Not built yet. The bypass gain step's byp_comp and byp_s11 rows are
+       to cover it.
+   * - 24
+     - Drawing a block disarms the circuit faults that patch only its
+       schematic or a wire load that it loses.
+     - serious
+     - Each such fault is planted again in the schematic and the layout
+       script together, with a build that redraws the GDS.
+     - Not built yet. The wake, buffer and bypass blocks are drawn in later
+       work, whose fault entries are to cover it.
+   * - 25
+     - Gear integration damps a 2.44 GHz tone, so a linearity bench with no
+       step cap reads a smaller swing and too high an IIP3.
+     - serious
+     - The ``im3`` bench caps the step at 5 ps and prints the gain of its
+       -40 dBm tone, ``small_gain_db``, beside which the ``sp`` bench's
+       ``gain_db`` is set.
+     - ``make linearity``, which sets ``small_gain_db`` beside the ``sp``
+       bench's ``gain_db`` at every corner (``runs/linearity.md``), and
+       failure note 29.
+   * - 26
+     - The model read IIP3 +5.3 dBm from M1's gm3 alone, while the
+       transistors read -12.9 dBm, so the stretch row passed on physics that
+       the model leaves out.
+     - serious
+     - The ``im3`` bench measures IIP3 and compression on the transistors,
+       under the rows ``iip3_tran`` and ``comp_20``. The model takes the
+       follower's large-signal transfer and its sink from the buffer block
+       bench and the drain's swing against the cascode from the stage bench,
+       and the model bench compares its IIP3 with the transistors' at tt.
+     - Rows ``iip3_tran``, ``comp_20`` and ``model_iip3`` of
+       ``signoff/gomin.toml``, in the run of ``signoff run`` started
+       2026-12-24 at 22:22 UTC.
+   * - 27
+     - The extraction took M1's gate from 1076 to 808 fF, so S11's null moved
+       to about 2.8 GHz and the band's worst read -12.4 dB at ff_hot.
+     - minor
+     - Lg raised from 4.5 to 5.4 nH, centring the null on the extraction at
+       tt. The real part is left as it was.
+     - The ``s11`` row at every corner on the extraction in the same run,
+       and the gate record of the README, which gives S11's null on the
+       schematic and the extraction.
+
+5. Changes to the plan
 ----------------------
 
-Two changes to the buffer were made during the first build. Each was worked
-through the same cases as the plan (power-down at ff_hot, wake at ss_cold,
-gain at tt) with the runs named below.
+Two changes to the buffer were made during the first build and a third with
+the linearity work. Each was worked through the same cases as the plan
+(power-down at ff_hot, wake at ss_cold, gain at tt) with the runs named below.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +352,15 @@ gain at tt) with the runs named below.
        body is on the iref net, so the node still settles at ss_cold.
      - Block benches ``buf_block`` (gain) and ``wake_block`` (vbn residue at
        the end of the first interval), and the ``wake`` row at ss_cold.
+   * - P3
+     - At -20 dBm the follower cuts off on each falling half of the output,
+       because the sink's 30 units at the replica's density put 227 fF of
+       their own on rfout beside the 200 fF load (failure note 24).
+     - serious
+     - The sink gates move to a node of their own, vbs, set by a 2 um diode
+       fed with 50 uA through a p mirror from one replica unit on vbn. 50
+       sink units of 2 um carry 2.5 mA at four times the replica's density,
+       and the follower is widened to 96 um.
+     - Block benches ``buf_block`` and ``wake_block`` and the rows
+       ``comp_20``, ``vfilt_inject`` and ``wake`` at every corner, in the run
+       of ``signoff run`` started 2026-12-24 at 22:22 UTC.

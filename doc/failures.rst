@@ -264,3 +264,85 @@ not found. A scratch run of the stage at tt (build/model_try, near
 what the model's R_G and channel send there, so a lumped gate source cannot
 make up the difference. The NF from the model is therefore quoted beside the
 transistors' and is not a row. Not fixed.
+
+24. Follower cut-off at -20 dBm
+-------------------------------
+
+A one-tone run of the whole macro at tt (extracted core, 4 ps step, gear)
+read 1.83 dB of compression at -20 dBm, and the two-tone im3 case read IIP3
+-12.9 dBm. The run probed drn, the stack node, the follower's gate, source
+and sink. The follower's drain current fell to zero on each falling half of
+the output, and rfout's mean rose by 70 mV. drn reached 0.65 V against a
+stack node near 0.55 V, so the cascode also reached the edge of saturation.
+The buffer alone, driven with 0.53 V at its gate, lost 1.8 dB. The class-A
+sink of 1.5 mA has to discharge the 200 fF load and 258 fF of the buffer's
+own output capacitance, 227 fF of which are the sink units' Cgd and drains.
+The limiting node is rfout, and the mechanism is slew cut-off of the
+follower. Scratch runs of 2026-12-24 near 20:30 UTC.
+
+25. More sink units and a lower cascode gate
+--------------------------------------------
+
+The sink was raised to 50 units (2.5 mA) with a 48 um follower, and
+compression at -20 dBm fell only from 1.83 to 1.41 dB at tt. Each added unit
+brings its Cgd and drain to rfout, about 150 fF for each mA, so the current
+that the output needs grows with the current the sink gives. Holding the
+cascode gate at 1.0 V from a scratch source gave 1.27 dB, so the cascode's
+headroom is not the main limit. Neither change was kept. Scratch runs of
+2026-12-24 near 20:45 UTC.
+
+26. Gain spent in the tank resistor
+-----------------------------------
+
+With the 50-unit sink, cutting Rp from 574 to 330 ohm reduced the
+compression at -20 dBm to 0.54 dB, but cost 2.6 dB of gain, and the NF at tt
+on the extraction read 2.05 dB with the input match recentred, over the
+2.0 dB budget. At 400 ohm the NF read 1.97 dB and the compression 0.77 dB,
+an IIP3 near -9.3 dBm. The tank's resistor and the buffer behind a smaller
+gain both add noise, so this trade was not kept. Scratch runs of 2026-12-24
+near 21:00 UTC.
+
+27. Sink gates on a node of their own
+-------------------------------------
+
+The sink's capacitance for each mA was cut instead. Its gates moved from vbn
+to vbs, which a 2 um diode (Mbd) sets with 50 uA from a p mirror fed by one
+replica unit on vbn. 50 sink units of 2 um carry 2.5 mA at four times the
+replica's current density, and the follower was widened to 96 um so that
+rfout sits higher above the sink's knee. The buffer block's gain into 200 fF
+rose from 0.656 to 0.781 at tt, the macro's gain from 21.05 to 22.39 dB, and
+the -20 dBm tone lost 0.40 dB at tt (IIP3 -6.2 dBm) with the tank and the
+core unchanged. ``signoff sim signoff/gomin.toml buf_block`` and ``im3`` at
+every corner, started 2026-12-24 between 21:08 and 21:40 UTC.
+
+28. Injection on vfilt after the sink moved
+-------------------------------------------
+
+With the sink gates off vbn, the wake block bench read 1.11 mV of injection
+on vfilt at the fall of fc at ff_cold, against 1 mV. The iref net sees vbn
+through the closed vbn switch, and the 240 um of sink gates that had held it
+were gone. Cvbn was raised from 2 to 2.8 pF, and the row reads 0.70 mV.
+``signoff sim signoff/gomin.toml wake_block`` at every corner, started
+2026-12-24 at 21:47 UTC.
+
+29. Gear step of 5 ps at ss_hot
+-------------------------------
+
+A 5 ps cap held the im3 bench's -40 dBm tone within 0.06 dB of the ``sp``
+bench's gain at tt, but it read 0.10 dB low at ss_hot. Scratch runs of the
+weak tone at ss_hot read 0.101, 0.065 and 0.038 dB low at 5, 4 and 3 ps.
+The bench now caps the step at 4 ps. Scratch runs of 2026-12-24 near
+21:45 UTC.
+
+30. Input match on the extraction
+---------------------------------
+
+On the extracted core S11's null sat at 2.81 GHz at tt, and the band's worst
+read -16.4 dB at tt (a scratch run near 21:10 UTC) and -12.4 dB at ff_hot (the
+sign-off run of 16:12 UTC). The extraction holds 808 fF at M1's gate against the
+schematic's 1076 fF, because pre_layout=0 drops the kit's layout estimate,
+so the input loop resonates high while its real part stays near 50 ohm. Lg
+was raised from 4.5 to 5.4 nH, which puts the null at 2.44 GHz at tt, and the
+band's worst reads -24.7 dB at tt and -19.7 dB at ff_hot. NF at tt rose from
+1.77 to 1.82 dB. ``signoff sim signoff/gomin.toml sp noise`` at every corner,
+started 2026-12-24 at 21:12 UTC.

@@ -17,7 +17,6 @@ CELSIUS_OFFSET = 273.15
 CUBIC_DEGREE = 5
 COIL_NAMES = {"XLg": "lg", "XLs": "ls", "XLd": "ld"}
 ROUTE_NODES = {"rfin": "c_rfin", "gin": "c_gin", "src": "c_src", "drn": "c_drn"}
-SLOPE_TOLERANCE = 0.3
 
 STAGE_NAMES = ["gate_dc", "drain_dc_ma", "cex_copy_ff",
                "gate_gate_re", "gate_gate_im", "gate_gin_re", "gate_gin_im",
@@ -340,7 +339,195 @@ def fit_buffer(values, frequency=FREQUENCY, load_farad=LOAD_FARAD):
                   sout=values["out_noise"] ** 2 * abs(total) ** 2)
 
 
-def parameters(stage, gm_dc, g3, buffer, macro, frequency=FREQUENCY):
+# ==============================================================================
+# Large-signal curves
+# ==============================================================================
+
+SWEEP_POINTS = 12
+FOLLOWER_SPAN = 0.5
+BIAS_WEIGHT = 10.0
+BIAS_WIDTH = 0.05
+CURVE_MISFIT = 0.03
+CURVE_EVALUATIONS = 20000
+SOFTPLUS_LIMIT = 30.0
+
+
+def softplus(x):
+    x = np.asarray(x, dtype=float)
+    return np.where(x > SOFTPLUS_LIMIT, x, np.log1p(np.exp(np.minimum(x, SOFTPLUS_LIMIT))))
+
+
+def follower_current(vgs, beta, threshold, slope, theta):
+    """EKV channel current with a mobility term; slope is n times kT/q."""
+    overdrive = 2 * slope * softplus((np.asarray(vgs, dtype=float) - threshold) / (2 * slope))
+    return beta * overdrive ** 2 / (1 + theta * overdrive)
+
+
+def sink_current(vout, saturation, knee, rise, fall):
+    """Sink current with its triode knee and its drain-induced rise."""
+    vout = np.asarray(vout, dtype=float)
+    return saturation * np.tanh(vout / knee) * (1 + rise * vout) / (1 + fall * vout)
+
+
+def stage_current(vdrn, saturation, offset, knee, slope, reference):
+    """Stage current against the drain, with the cascode's knee."""
+    vdrn = np.asarray(vdrn, dtype=float)
+    return saturation * np.tanh((vdrn - offset) / knee) * (1 + slope * (vdrn - reference))
+
+
+def _sweep(name, x, y, bias):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or x.size < SWEEP_POINTS:
+        raise ModelError(f"{name} sweep: need at least {SWEEP_POINTS} points, found {x.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ModelError(f"{name} sweep holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise ModelError(f"{name} sweep does not rise monotonically in voltage")
+    if not x[0] < bias < x[-1]:
+        raise ModelError(f"{name} sweep from {x[0]:.4g} to {x[-1]:.4g} V does not span "
+                         f"the bias point {bias:.4g} V")
+    return x, y
+
+
+def _curve_fit(name, function, guess, x, y, weight, fixed=()):
+    guess = np.asarray(guess, dtype=float)
+    scale = np.max(np.abs(y))
+    if scale <= 0:
+        raise ModelError(f"{name} sweep carries no current")
+
+    def residual(logs):
+        return (function(x, *(guess * np.exp(logs)), *fixed) - y) * weight / scale
+
+    solution = least_squares(residual, np.zeros(guess.size), max_nfev=CURVE_EVALUATIONS)
+    values = guess * np.exp(solution.x)
+    misfit = float(np.max(np.abs(function(x, *values, *fixed) - y)) / scale)
+    if misfit > CURVE_MISFIT:
+        raise ModelError(f"{name} sweep does not fit its curve: worst error "
+                         f"{100 * misfit:.3g}% of its largest current")
+    return values, misfit
+
+
+@dataclass(frozen=True)
+class Follower:
+    beta: float
+    threshold: float
+    slope: float
+    theta: float
+    bias_vgs: float
+    misfit: float
+
+
+def fit_follower(vgs, current, bias_vgs):
+    """Follower channel current against its gate-source voltage, output held."""
+    vgs, current = _sweep("follower", vgs, current, bias_vgs)
+    if np.interp(bias_vgs, vgs, current) <= 0:
+        raise ModelError(f"follower carries no current at its bias of {bias_vgs:.4g} V")
+
+    # Only the part up to FOLLOWER_SPAN above the bias is fitted, with the
+    # points near the bias weighed up, because the products of weak tones
+    # come from the curve's third derivative there.
+    inside = vgs <= bias_vgs + FOLLOWER_SPAN
+    vgs, current = vgs[inside], current[inside]
+    weight = 1 + BIAS_WEIGHT * np.exp(-((vgs - bias_vgs) / BIAS_WIDTH) ** 2)
+    bias_current = np.interp(bias_vgs, vgs, current)
+    threshold = bias_vgs - 0.1
+    guess = (bias_current / 0.1 ** 2, threshold, 0.035, 1.0)
+    (beta, threshold, slope, theta), misfit = _curve_fit(
+        "follower", follower_current, guess, vgs, current, weight)
+    return Follower(beta, threshold, slope, theta, bias_vgs, misfit)
+
+
+@dataclass(frozen=True)
+class Sink:
+    saturation: float
+    knee: float
+    rise: float
+    fall: float
+    bias_vout: float
+    misfit: float
+
+
+def fit_sink(vout, current, bias_vout):
+    vout, current = _sweep("sink", vout, current, bias_vout)
+    guess = (np.interp(bias_vout, vout, current) / 2, 0.05, 1.0, 0.1)
+    values, misfit = _curve_fit("sink", sink_current, guess, vout, current,
+                                np.ones_like(vout))
+    return Sink(*values, bias_vout, misfit)
+
+
+@dataclass(frozen=True)
+class Cascode:
+    saturation: float
+    offset: float
+    knee: float
+    slope: float
+    reference: float
+    misfit: float
+
+
+def fit_cascode(vdrn, current, reference):
+    """Stage current against the drain voltage about the bench's drain level."""
+    vdrn, current = _sweep("stage drain", vdrn, current, reference)
+    guess = (np.interp(reference, vdrn, current), 0.05, 0.3, 0.03)
+
+    # the offset may sit either side of 0 V, so it is fitted about a shift
+    def shifted(v, saturation, offset, knee, slope):
+        return stage_current(v, saturation, offset - 0.5, knee, slope, reference)
+
+    guess = (guess[0], 0.5 + guess[1], guess[2], guess[3])
+    (saturation, offset, knee, slope), misfit = _curve_fit(
+        "stage drain", shifted, guess, vdrn, current, np.ones_like(vdrn))
+    return Cascode(saturation, offset - 0.5, knee, slope, reference, misfit)
+
+
+def derivative(function, x, step=1e-4):
+    return float((function(x + step) - function(x - step)) / (2 * step))
+
+
+def large_signal(follower, sink, cascode, buffer, drain_bias):
+    """Model parameters of the follower, sink and cascode curves.
+
+    Both buffer currents are scaled so that the follower's slope at its
+    bias is the RF transconductance gf, and the rest of the output
+    conductance go that the sink does not carry is given to the follower's
+    body and drain as a share kbf of its gate drive.
+    """
+    def channel(v):
+        return follower_current(v, follower.beta, follower.threshold, follower.slope,
+                                follower.theta)
+
+    def sink_at(v):
+        return sink_current(v, sink.saturation, sink.knee, sink.rise, sink.fall)
+
+    gm_follower = derivative(channel, follower.bias_vgs)
+    if gm_follower <= 0:
+        raise ModelError("follower curve has no slope at its bias")
+    scale = buffer.gf / gm_follower
+    body = (buffer.go - scale * derivative(sink_at, sink.bias_vout)) / buffer.gf - 1
+    if body <= -1:
+        raise ModelError(f"sink conductance exceeds the output conductance "
+                         f"{buffer.go:.4g} S")
+
+    def drain(v):
+        return stage_current(v, cascode.saturation, cascode.offset, cascode.knee,
+                             cascode.slope, cascode.reference)
+
+    drain_current = drain(drain_bias)
+    if drain_current <= 0:
+        raise ModelError(f"stage carries no current at its drain bias of {drain_bias:.4g} V")
+    return {
+        "bf": scale * follower.beta, "vtf": follower.threshold, "nutf": follower.slope,
+        "thf": follower.theta, "vgsf": follower.bias_vgs, "kbf": body,
+        "iss": scale * sink.saturation, "vks": sink.knee, "lks": sink.rise,
+        "mks": sink.fall, "vos": sink.bias_vout,
+        "idc": drain_current, "vac": cascode.offset, "vkc": cascode.knee,
+        "lc": cascode.slope, "vdr": cascode.reference, "vdc": drain_bias,
+        "sdc": derivative(drain, drain_bias) / drain_current,
+    }
+
+
+def parameters(stage, gm_dc, g3, buffer, macro, curves, frequency=FREQUENCY):
     omega = 2 * math.pi * frequency
     # the cubic is scaled with the RF gm, so it keeps its DC ratio to gm
     cubic = g3 * stage.gm / gm_dc
@@ -354,6 +541,7 @@ def parameters(stage, gm_dc, g3, buffer, macro, frequency=FREQUENCY):
     result.update({name: getattr(stage, name) for name in STAGE_ELEMENTS})
     result.update({"g3": cubic, "gamma": stage.gamma})
     result.update(asdict(buffer))
+    result.update(curves)
     return result
 
 
@@ -363,54 +551,11 @@ def model_card(name, values):
 
 
 # ==============================================================================
-# Two-tone intercept
+# Levels and compression
 # ==============================================================================
-
-def tone_amplitude(time, signal, frequency):
-    """Amplitude at one frequency over a uniform window of whole periods."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.size < 16 or time.shape != signal.shape:
-        raise ModelError(f"tone window holds {time.size} points")
-    step = np.diff(time)
-    if step.min() <= 0 or (step.max() - step.min()) > 1e-6 * step.mean():
-        raise ModelError("tone window is not sampled uniformly")
-    phase = np.exp(-2j * np.pi * frequency * time)
-    return 2 * abs(np.sum(signal * phase)) / time.size
-
-
-def available_dbm(emf_amplitude, source_ohm=SOURCE_OHM):
-    return 10 * math.log10(emf_amplitude ** 2 / (8 * source_ohm) / 1e-3)
-
 
 def emf_amplitude(dbm, source_ohm=SOURCE_OHM):
     return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
-
-
-def intercept(levels_dbm, fundamental, product, tolerance=SLOPE_TOLERANCE):
-    """IIP3 at the highest level whose third-order slope is still 3 dB/dB.
-
-    levels_dbm, fundamental and product are per run; the amplitudes are the
-    output's at one tone and at the nearer third-order product.
-    """
-    levels = np.asarray(levels_dbm, dtype=float)
-    if levels.size < 2 or len(fundamental) != levels.size or len(product) != levels.size:
-        raise ModelError("two-tone intercept needs at least two levels with both tones")
-    if np.any(np.asarray(fundamental) <= 0) or np.any(np.asarray(product) <= 0):
-        raise ModelError("a tone amplitude is zero or negative")
-    order = np.argsort(levels)
-    levels = levels[order]
-    fundamental_db = 20 * np.log10(np.asarray(fundamental, dtype=float)[order])
-    product_db = 20 * np.log10(np.asarray(product, dtype=float)[order])
-
-    slopes = np.diff(product_db) / np.diff(levels)
-    good = np.flatnonzero(abs(slopes - 3) <= tolerance)
-    if good.size == 0:
-        raise ModelError("third-order products are nowhere 3 dB per dB "
-                         f"(slopes {', '.join(f'{s:.2f}' for s in slopes)})")
-    index = good[-1] + 1
-    iip3 = levels[index] + (fundamental_db[index] - product_db[index]) / 2
-    return float(iip3), float(levels[index]), slopes
 
 
 def compression_point(levels_dbm, gains_db, drop_db=1.0):

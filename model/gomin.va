@@ -1,5 +1,5 @@
 // ==============================================================================
-// gomin.va    GOMIN small-signal model with cubic stage
+// gomin.va    GOMIN model with its large-signal limits
 // ==============================================================================
 
 `include "constants.vams"
@@ -50,13 +50,38 @@ module gomin(rfin, rfout, vdd, vss);
     parameter real gt     = 1.8e-3  from (0:inf);
     parameter real ctk    = 0.8e-12 from (0:inf);
 
-    // follower into its load
-    parameter real gf     = 0.01    from (0:inf);
-    parameter real go     = 0.015   from (0:inf);
+    // follower channel, EKV with a mobility term, about its bias
+    parameter real bf     = 0.09     from (0:inf);
+    parameter real vtf    = 0.5;
+    parameter real nutf   = 0.045    from (0:inf);
+    parameter real thf    = 0.3      from [0:inf);
+    parameter real vgsf   = 0.63;
+    parameter real kbf    = 0.25     from (-1:inf);
+
+    // sink: knee, rise and fall against the output
+    parameter real iss    = 0.8e-3   from (0:inf);
+    parameter real vks    = 0.045    from (0:inf);
+    parameter real lks    = 3.0;
+    parameter real mks    = 0.3      from (-1:inf);
+    parameter real vos    = 0.57     from (0:inf);
+
+    // stage current against the drain: the cascode's knee
+    parameter real idc    = 3.2e-3   from (0:inf);
+    parameter real vac    = 0.0;
+    parameter real vkc    = 0.31     from (0:inf);
+    parameter real lc     = 0.03;
+    parameter real vdr    = 1.2;
+    parameter real vdc    = 1.185;
+    parameter real sdc    = 0.05;
+
+    // follower's own output capacitance and noise
     parameter real co     = 0.25e-12 from [0:inf);
-    parameter real sout   = 1e-22   from [0:inf);
+    parameter real sout   = 1e-22    from [0:inf);
 
     real kt4, vgs;
+    real igm2, igds2, knee, headroom;
+    real ufol, xfol, ovf, ifol, xfol0, ovf0, ifol0;
+    real vout, isink, isink0;
 
     // Terms go in separate contributions, because OpenVAF dropped the
     // whole gate branch when a conductance sum with 1 / rdc was one term.
@@ -99,9 +124,19 @@ module gomin(rfin, rfout, vdd, vss);
         // cascode: its source node, and its current from the drain
         I(stack, vss)     <+ gst * V(stack, vss);
         I(stack, vss)     <+ cst * ddt(V(stack, vss));
-        I(drn, stack)     <+ -gcasc * V(stack, vss);
-        I(drn, stack)     <+ gds2 * (V(drn, vdd) - V(stack, vss));
+        igm2  = -gcasc * V(stack, vss);
+        igds2 = gds2 * (V(drn, vdd) - V(stack, vss));
+        I(drn, stack)     <+ igm2;
+        I(drn, stack)     <+ igds2;
         I(drn, stack)     <+ cds2 * ddt(V(drn, stack));
+
+        // Cascode headroom. The stage current, bias and signal, is scaled by
+        // the drain curve of the stage bench less its slope at the bias,
+        // which the small-signal terms above already carry.
+        knee = tanh((vdc + V(drn, vdd) - vac) / vkc) * (1 + lc * (vdc + V(drn, vdd) - vdr))
+             / (tanh((vdc - vac) / vkc) * (1 + lc * (vdc - vdr)));
+        headroom = knee - 1 - sdc * V(drn, vdd);
+        I(drn, stack)     <+ (idc + igm2 + igds2) * headroom;
 
         // tank: Ld with its loss, rppd, trim, buffer input and routes
         V(drn, ld_mid)  <+ ld * ddt(I(drn, ld_mid));
@@ -110,9 +145,24 @@ module gomin(rfin, rfout, vdd, vss);
         I(drn, vdd)     <+ white_noise(kt4 * gt, "gt");
         I(drn, vss)     <+ (ctk + c_drn) * ddt(V(drn, vss));
 
-        // follower as a Norton source into rfout, with its output noise
-        I(rfout, vss)   <+ -gf * V(drn, vdd);
-        I(rfout, vss)   <+ go * V(rfout, vss);
+        // Follower channel from vdd into rfout, in its deviation from the
+        // bias. kbf carries the body and drain terms of the output.
+        ufol  = vgsf + V(drn, vdd) - (1 + kbf) * V(rfout, vss);
+        xfol  = (ufol - vtf) / (2 * nutf);
+        ovf   = (xfol > 30) ? 2 * nutf * xfol : 2 * nutf * ln(1 + exp(xfol));
+        ifol  = bf * ovf * ovf / (1 + thf * ovf);
+        xfol0 = (vgsf - vtf) / (2 * nutf);
+        ovf0  = (xfol0 > 30) ? 2 * nutf * xfol0 : 2 * nutf * ln(1 + exp(xfol0));
+        ifol0 = bf * ovf0 * ovf0 / (1 + thf * ovf0);
+        I(vdd, rfout)   <+ ifol - ifol0;
+
+        // sink, with its triode knee
+        vout   = vos + V(rfout, vss);
+        isink  = iss * tanh(vout / vks) * (1 + lks * vout) / (1 + mks * vout);
+        isink0 = iss * tanh(vos / vks) * (1 + lks * vos) / (1 + mks * vos);
+        I(rfout, vss)   <+ isink - isink0;
+
+        // output capacitance and noise
         I(rfout, vss)   <+ co * ddt(V(rfout, vss));
         I(rfout, vss)   <+ white_noise(sout, "follower");
     end

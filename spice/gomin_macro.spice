@@ -4,7 +4,7 @@
 .subckt gomin rfin rfout en iref vdd vss
 
 * Lumped coils, outside the drawn core
-XLg    rfin  gin   gomin_coil  l=4.5n
+XLg    rfin  gin   gomin_coil  l=5.4n
 XLs    src   vss   gomin_coil  l=1.45n
 XLd    vdd   drn   gomin_coil  l=5n
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gomin import model, modelbench
+from gomin import im3, model, modelbench
 from gomin.model import (DRAIN, GATE, INNER, SOURCE, STACK, ModelError,
                          stage_response)
 
@@ -115,54 +115,14 @@ def test_buffer_fit_returns_its_norton_source():
     assert buffer.sout == pytest.approx(noise ** 2 * abs(total) ** 2, rel=1e-9)
 
 
-def test_tone_amplitude_reads_each_tone():
-    time = np.arange(100000) * 10e-12
-    signal = 0.3 * np.sin(2 * np.pi * 2.44e9 * time) + 0.002 * np.cos(2 * np.pi * 2.442e9 * time)
-    assert model.tone_amplitude(time, signal, 2.44e9) == pytest.approx(0.3, rel=1e-6)
-    assert model.tone_amplitude(time, signal, 2.442e9) == pytest.approx(0.002, rel=1e-4)
-    assert model.tone_amplitude(time, signal, 2.441e9) < 1e-8
-
-
-def test_emf_and_available_power_are_inverse():
+def test_emf_gives_the_level_that_the_im3_reader_finds():
     assert model.emf_amplitude(-30.0) == pytest.approx(0.02, rel=1e-12)
-    assert model.available_dbm(0.02) == pytest.approx(-30.0, abs=1e-12)
+    assert im3.available_dbm(model.emf_amplitude(-30.0)) == pytest.approx(-30.0, abs=1e-12)
 
 
 # ==============================================================================
-# Intercept and compression, levels in either order
+# Compression, levels in either order
 # ==============================================================================
-
-def cubic_tones(levels, gain=10.0, iip3_dbm=5.0):
-    # fundamental in proportion to the tone, products to its cube, crossing at iip3
-    levels = np.asarray(levels, dtype=float)
-    fundamental = gain * 10 ** (levels / 20)
-    product = gain * 10 ** ((3 * levels - 2 * iip3_dbm) / 20)
-    return fundamental, product
-
-
-@pytest.mark.parametrize("levels", [[-30.0, -25.0, -20.0], [-20.0, -25.0, -30.0]])
-def test_intercept_of_a_pure_cubic(levels):
-    fundamental, product = cubic_tones(levels)
-    iip3, level, slopes = model.intercept(levels, fundamental, product)
-    assert iip3 == pytest.approx(5.0, abs=1e-9)
-    assert level == -20.0
-    assert np.allclose(slopes, 3.0)
-
-
-def test_intercept_skips_a_level_on_the_noise_floor():
-    levels = [-40.0, -30.0, -20.0]
-    fundamental, product = cubic_tones(levels)
-    product[0] = product[1] / 10 ** (1.5 / 20)      # floor: slope 0.15 dB/dB below -30
-    iip3, level, _ = model.intercept(levels, fundamental, product)
-    assert level == -20.0 and iip3 == pytest.approx(5.0, abs=1e-9)
-
-
-def test_intercept_fails_where_no_slope_is_three():
-    levels = [-40.0, -35.0]
-    fundamental, product = cubic_tones(levels)
-    with pytest.raises(ModelError):
-        model.intercept(levels, fundamental, product * np.array([1.0, 0.5]))
-
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_compression_point_by_interpolation(order):
@@ -197,7 +157,7 @@ def test_macro_without_its_source_coil_fails():
 
 def test_macro_of_the_project_reads_its_coils():
     macro = model.read_macro(ROOT / "spice" / "gomin_macro.spice")
-    assert macro["lg"] == pytest.approx(4.5e-9)
+    assert macro["lg"] == pytest.approx(5.4e-9)
     assert macro["ls"] == pytest.approx(1.45e-9)
     assert macro["c_rfin"] == pytest.approx(20e-15)
 

@@ -14,22 +14,60 @@ C {ipin.sym} -400 -220 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=casc}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=Mf l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="follower, gain 0.8 into 200 fF at 1.5 mA"
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=Mf l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="follower 96 um, VGS near 0.6 V at 2.5 mA lifts out clear of the sink's knee"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Ms[29:0] l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="sink, 30 units of the 50 uA replica unit for 1.5 mA"
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Ms[49:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="sink, 50 units of Mbd for 2.5 mA, four times the replica's density so that its Cgd and drain load out less"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=out}
-C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vbs}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=Mbn l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="one replica unit on vbn, 50 uA into the p mirror"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 420 270 0 0 {name=l19 lab=mirror}
+C {lab_pin.sym} 380 300 0 0 {name=l20 lab=vbn}
+C {lab_pin.sym} 420 330 0 0 {name=l21 lab=tail}
+C {lab_pin.sym} 420 300 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=Mbp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="p mirror input"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 420 130 0 0 {name=l23 lab=mirror}
+C {lab_pin.sym} 380 100 0 0 {name=l24 lab=mirror}
+C {lab_pin.sym} 420 70 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 420 100 0 0 {name=l26 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=Mbq l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="p mirror output, 50 uA into Mbd"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 620 130 0 0 {name=l27 lab=vbs}
+C {lab_pin.sym} 580 100 0 0 {name=l28 lab=mirror}
+C {lab_pin.sym} 620 70 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 620 100 0 0 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=Mbd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="sink diode, 2 um at 50 uA sets the sink's density"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 620 270 0 0 {name=l31 lab=vbs}
+C {lab_pin.sym} 580 300 0 0 {name=l32 lab=vbs}
+C {lab_pin.sym} 620 330 0 0 {name=l33 lab=tail}
+C {lab_pin.sym} 620 300 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -300 300 0 0 {name=Cvbs model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X
+reason="1 pF, sink gates at AC ground, 1.3 ns with Mbd"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
+C {lab_pin.sym} -300 270 0 0 {name=l35 lab=vbs}
+C {lab_pin.sym} -300 330 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X
 reason="output wiring to the macro edge"
 format="* @reason
@@ -37,15 +75,15 @@ format="* @reason
 C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 200 30 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mfoot l=0.13u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="footer on casc, 6 mV at 1.5 mA, stacks the sink leakage in power-down"
+reason="footer on casc, 11 mV at 2.5 mA, stacks the sink leakage in power-down"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 270 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=casc}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 100 0 0 {name=Cvbn model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X
-reason="2 pF, holds the sink gates at AC ground against their Cgd to the output"
+C {sg13g2_pr/cap_cmim.sym} -300 100 0 0 {name=Cvbn model=cap_cmim w=43.2e-6 l=43.2e-6 m=1 spiceprefix=X
+reason="2.8 pF on vbn steadies the iref net, so the fast-charge switches inject under 1 mV at ff_cold"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} -300 70 0 0 {name=l17 lab=vbn}

@@ -22,6 +22,10 @@ Cload  out    0      200f
 * test current into the output, off during the gain run
 Iout   0      out    dc 0 ac 0
 
+* DC hold on the output for the large-signal sweeps, open until then
+Vhold  hold   0      dc 0
+Rhold  hold   out    1e12
+
 Xbuf   in     out    iref   casc   vdd    0      gomin_buf
 
 .control
@@ -53,5 +57,31 @@ ac lin 1 2.44e9 2.44e9
 let out_admittance_re = real(1/v(out))
 let out_admittance_im = imag(1/v(out))
 print out_admittance_re out_admittance_im
+
+* Follower current against its gate, output held at its level. The sweep
+* starts 0.3 V below the output, where the follower is off, so the first
+* point reads the sink alone and is taken off every other.
+setplot op1
+let follower_bias = v(in) - out_v
+print follower_bias
+let gate_start = out_v - 0.3
+let gate_stop = v(vdd) + 0.9
+let sink_stop = v(vdd)
+alter @iout[acmag] = 0
+alter @rhold[resistance] = 1e-3
+alter @vhold[dc] = $&out_v
+dc vin $&gate_start $&gate_stop 0.01
+let follower_current = i(vhold) - i(vhold)[0]
+let follower_vgs = v(in) - v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata buf_follower.txt follower_vgs follower_current
+
+* sink current against the output, follower off
+alter @vin[dc] = 0
+setplot op1
+dc vhold 0 $&sink_stop 0.01
+let sink_current = -i(vhold)
+wrdata buf_sink.txt v(out) sink_current
 .endc
 .end

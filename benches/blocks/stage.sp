@@ -156,5 +156,16 @@ let drain_current = -i(vdrn)
 set wr_singlescale
 set wr_vecnames
 wrdata stage_dc.txt v(gate) drain_current
+
+* Stage current against the drain, gate back on its bias. M1's source
+* current is read, because Vdrn also carries the tank resistor's.
+alter @rforce[resistance] = 1e12
+setplot op1
+let drain_dc = v(drn)
+print drain_dc
+let drain_stop = v(vdd) + 0.8
+dc vdrn 0.3 $&drain_stop 0.01
+let stage_current = i(vsrc)
+wrdata stage_drain.txt v(drn) stage_current
 .endc
 .end

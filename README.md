@@ -3,11 +3,13 @@
 GOMIN is a duty-cycled 2.44 GHz low-noise amplifier hard macro for the receive
 path of an IoT radio on IHP SG13G2. An inductively degenerated cascode stage,
 matched to 50 ohm, drives a Q-15 load coil, and a source follower carries the
-tuned output to the mixer's 200 fF input. A replica mirror sets the bias from a
-100 uA reference current. At each rising enable a one-shot closes fast-charge
-switches across the bias filter, so the stage reaches full gain well inside
-250 ns and the radio can sleep between packets. The macro runs from one 1.2 V
-supply (1.08 to 1.32 V, -40 to 85 C).
+tuned output to the mixer's 200 fF input. The follower's sink runs from a bias
+of its own at a high current density, so that little of its capacitance loads
+the output and a -20 dBm tone loses under 1 dB at every corner. A replica sets the
+stage's bias from a 100 uA reference current. At each rising enable a one-shot
+closes fast-charge switches across the bias filter, so the stage reaches full
+gain well inside 250 ns and the radio can sleep between packets. The macro runs
+from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C).
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). GOMIN has no logic
 block: the one-shot and its gates are transistor-level parts of the wake
@@ -22,7 +24,7 @@ gomin_core (`layout/gomin_core.tcl`), and the coils stay outside it.
 ```
  vdd ─────────────────────────┬──────────────────────────────┐
                               Ld 5 nH                         │
- rfin ── Lg 4.5 nH ── gin ────┤                               │
+ rfin ── Lg 5.4 nH ── gin ────┤                               │
         ╔═ gomin_core (drawn) ═══════════╗                    │
         ║     ┌───────────────┴──────┐   ║ drn  ┌───────────┐ │
         ║     │ gomin_lna            ├───╫─────►│ gomin_buf ├─┼──► rfout (200 fF)
@@ -40,7 +42,7 @@ gomin_core (`layout/gomin_core.tcl`), and the coils stay outside it.
 
 The table below gives the worst figure of each row of the specification over
 the corners that the row names, from the run of `signoff run
-signoff/gomin.toml` started on 2026-12-24 at 16:12 UTC, which ended in
+signoff/gomin.toml` started on 2026-12-24 at 22:22 UTC, which ended in
 `SIGNOFF OPEN` with every failed row on the pending list. In that run the
 core is the extraction of its layout (capacitance only) and the wake and
 buffer blocks are their schematics with estimated wire loads, so every
@@ -49,52 +51,69 @@ every corner of every row.
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
-| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 19.65 dB | ss_hot | extracted core |
-| Noise figure at 2.44 GHz | at most 4 dB | 2.36 dB | ss_hot | extracted core |
-| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -12.39 dB | ff_hot | extracted core |
-| Active supply power | at most 10 mW | 5.37 mW | tt | extracted core |
-| Power-down current, reference off | at most 1 uA | 0.369 uA | ff_hot | extracted core |
+| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 20.79 dB | ss_hot | extracted core |
+| Noise figure at 2.44 GHz | at most 4 dB | 2.30 dB | ss_hot | extracted core |
+| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -19.66 dB | ff_hot | extracted core |
+| Active supply power | at most 10 mW | 6.72 mW | tt | extracted core |
+| Power-down current, reference off | at most 1 uA | 0.643 uA | ff_hot | extracted core |
 | Envelope error from 250 ns after enable | at most 1 dB | 0.019 dB | ss_hot | extracted core |
-| Least Rollett K, 0.1 to 10 GHz | at least 1 | 61.3 | ff_hot | extracted core |
-| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 19.33 dB (20.94 dB at tt) | ss_hot | extracted core |
-| Model gain against the transistors' | at most 0.5 dB | 0.27 dB | ff_hot | model against extracted core |
-| Gain under mismatch, 20 samples | at least 12 dB | 20.72 dB | tt sample 8 | extracted core |
-| Input reflection under mismatch | at most -8 dB | -15.43 dB | tt sample 8 | extracted core |
-| Noise figure under mismatch | at most 4 dB | 1.95 dB | tt sample 8 | extracted core |
-| Active power under mismatch | at most 10 mW | 5.93 mW | tt sample 10 | extracted core |
-| IIP3, stretch | at least -10 dBm | 5.30 dBm | tt | model |
-| Noise figure at tt, stretch | at most 3 dB | 1.87 dB | tt | extracted core |
-| Core noise figure (signoff/gomin_core.toml, run started 10:59 UTC) | at most 4 dB | 1.84 dB | ss_hot | extracted core |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 21.4 | ff_hot | extracted core |
+| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 20.43 dB (22.19 dB at tt) | ss_hot | extracted core |
+| Model gain against the transistors' | at most 0.5 dB | 0.27 dB | ss_cold | model against extracted core |
+| Gain under mismatch, 20 samples | at least 12 dB | 22.13 dB | tt sample 8 | extracted core |
+| Input reflection under mismatch | at most -8 dB | -23.09 dB | tt sample 8 | extracted core |
+| Noise figure under mismatch | at most 4 dB | 1.88 dB | tt sample 8 | extracted core |
+| Active power under mismatch | at most 10 mW | 7.71 mW | tt sample 10 | extracted core |
+| IIP3, stretch | at least -10 dBm | -6.22 dBm | tt | model |
+| Noise figure at tt, stretch | at most 3 dB | 1.82 dB | tt | extracted core |
+| Core noise figure (signoff/gomin_core.toml, run started 22:51 UTC) | at most 4 dB | 1.85 dB | ss_hot | extracted core |
 
 The project's own rows in the same run hold the bias settling within 2 mV
-(worst 0.27 mV), the fast-charge switches' R_on C under 3 ns (worst 2.21 ns at
-ss_cold), their charge injection within 1 mV (worst 0.72 mV at ff_cold), the
+(worst 0.26 mV), the fast-charge switches' R_on C under 3 ns (worst 2.24 ns at
+ss_cold), their charge injection within 1 mV (worst 0.70 mV at ff_cold), the
 pulse within 60 to 150 ns (77.9 to 118.3 ns) and the model's own gain at
-12 dB or more (worst 20.37 dB at ss_hot). The replica mirror misses its 5%
+12 dB or more (worst 21.47 dB at ss_hot). The replica mirror misses its 5%
 rows (-11.9% at ss_cold, +23.6% at ff_hot, -8.4% to +12.0% under mismatch)
 and is listed in `signoff/pending` after three recorded attempts. The three
 planted faults (the rfout pull in power-down, and the buffer's wiring
 capacitor entered as 10 pF, once against the gain row and once against the
 model's own gain) were each caught in the same run.
 
+The linearity rows of the project's own in the same run are given below.
+The im3 bench drives the whole macro with two tones of -35 dBm at 2.44 and
+2.45 GHz and with one tone at -40 and at -20 dBm (section 6 of the datasheet
+gives every corner).
+
+| Row | Limit | Worst | Where | Netlist |
+|-----|-------|-------|-------|---------|
+| iip3_tran, IIP3 from two tones | at least -10 dBm | -6.20 dBm | tt | extracted core |
+| comp_20, gain lost at -20 dBm against -40 dBm | at most 1 dB | 0.87 dB | ss_cold | extracted core |
+| model_iip3, model IIP3 against the transistors' | at most 2 dB | 0.02 dB | tt | model against extracted core |
+
 The drawn core below is 16,363 um2 with 281 fF of extracted wiring, and
-`signoff run signoff/gomin_core.toml` (started 10:59 UTC) ended in
+`signoff run signoff/gomin_core.toml` (started 22:51 UTC) ended in
 `SIGNOFF PASS` with zero DRC errors, an LVS match of 81 devices and 9 ports,
 and its planted label fault caught by lvs.
 
 ![gomin_core layout](doc/figures/gomin_core.png)
 
-The lna block bench prints the M1 gate and the stack node at tt, from
-`signoff sim` runs made on 2026-12-24 with and without `--schematic`. The
-figures are a record and not a gate. The extraction sets pre_layout=0 on every
-finger, which drops the model's estimated layout capacitance, and the stack
-node shares each drain diffusion between two fingers.
+The lna and sp benches print the gate network and the input match at tt,
+from `signoff sim signoff/gomin.toml sp lna_block --corner tt` runs started
+on 2026-12-24 at 21:26 UTC, with and without `--schematic`. The figures are a
+record and not a gate. The extraction sets pre_layout=0 on every finger, which
+drops the model's estimated layout capacitance, and the stack node shares each
+drain diffusion between two fingers. With less capacitance at the gate the
+input loop resonates higher, so Lg is 5.4 nH, centred on the extraction.
+With the 4.5 nH of the schematic design the extraction's null sat at
+2.81 GHz (failure note 30).
 
-| Figure at tt | Schematic | Extracted |
-|--------------|-----------|-----------|
+| Figure at tt, Lg 5.4 nH | Schematic | Extracted |
+|-------------------------|-----------|-----------|
 | Re(Z11) at M1's gate, less Cex | 6.96 ohm | 5.79 ohm |
 | Im(Y11)/omega at M1's gate, less Cex | 1076 fF | 808 fF |
 | Stack node capacitance | 257 fF | 168 fF |
+| Frequency of S11's null | 2.25 GHz | 2.44 GHz |
+| Highest S11, 2.40 to 2.48 GHz | -14.0 dB | -24.7 dB |
 
 Rows not met are listed in `signoff/pending`, which CI prints. The vdd ramp
 under a high en, which misses the wake row at every crossing, lies outside
@@ -116,7 +135,9 @@ commands are:
 
 Longer records are make targets that write to `runs/` and `doc/figures/`:
 `make model-records` (model linearity, and model against transistors from
-2.0 to 3.0 GHz), `make noise-contributions` (the .noise listing by block at
+2.0 to 3.0 GHz), `make linearity` (the im3 bench at every corner, a second
+two-tone level and the model's IIP3 at tt, for the datasheet's linearity
+table), `make noise-contributions` (the .noise listing by block at
 tt and ss_hot), `make figures` (the datasheet's curves), `make crossings`,
 `make ic-sweep` and, after a whole sign-off run, `make datasheet-table
 RUN="..."` (the datasheet's electrical and model tables).
@@ -141,8 +162,8 @@ The sources are laid out as the table below shows.
 | `spice/` | `gomin.spice` (includes), `gomin_macro.spice` (top level with its routes), `gomin_core.spice` (drawn core) and `gomin_coil.spice` (Q-15 coil), hand-written |
 | `model/` | `gomin.va`, the Verilog-A model for OpenVAF |
 | `layout/` | `gomin_core.tcl` (Magic script of the core), `extblock.py` (adds the EXTBlock layer that Magic leaves out) and `picture.py` (layout figure) |
-| `benches/` | Row benches (sp, noise, power, pd, wake), block benches in `benches/blocks/` and the model's own decks in `benches/model/` |
-| `gomin/` | Noise tool, IC sweep, post scripts, the model fit and bench (`model.py`, `modelbench.py`) and the record and datasheet scripts |
+| `benches/` | Row benches (sp, noise, power, pd, wake, im3), block benches in `benches/blocks/` and the model's own decks in `benches/model/` |
+| `gomin/` | Noise tool, IC sweep, post scripts (the linearity one is `im3.py`), the model fit and bench (`model.py`, `modelbench.py`) and the record and datasheet scripts |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | Configurations of the macro and the drawn core, the locked limits copies and the pending list |
 | `doc/` | Datasheet, design review table, design failures and figures |
