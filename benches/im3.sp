@@ -7,9 +7,9 @@
 
 * available power of each run in dBm, and the EMF amplitude that gives it
 .param weak_dbm=-40 strong_dbm=-20 pair_dbm=-35
-.csparam weak_emf={sqrt(400e-3*pwr(10, weak_dbm/10))}
-.csparam strong_emf={sqrt(400e-3*pwr(10, strong_dbm/10))}
-.csparam pair_emf={sqrt(400e-3*pwr(10, pair_dbm/10))}
+.csparam weak_level={weak_dbm}
+.csparam strong_level={strong_dbm}
+.csparam pair_level={pair_dbm}
 
 * supply, reference and enable, on from the operating point
 Vdd    vdd    0      {vdd}
@@ -37,6 +37,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(src) v(rfout)
+
+* EMF amplitudes, 8 Rs P = EMF^2 into 50 ohm
+let weak_emf = sqrt(0.4*exp(0.2302585093*weak_level))
+let strong_emf = sqrt(0.4*exp(0.2302585093*strong_level))
+let pair_emf = sqrt(0.4*exp(0.2302585093*pair_level))
 
 * one weak tone
 alter @vtone1[sin] = [ 0 $&weak_emf 2.44e9 ]
