@@ -346,3 +346,14 @@ was raised from 4.5 to 5.4 nH, which puts the null at 2.44 GHz at tt, and the
 band's worst reads -24.7 dB at tt and -19.7 dB at ff_hot. NF at tt rose from
 1.77 to 1.82 dB. ``signoff sim signoff/gomin.toml sp noise`` at every corner,
 started 2026-12-24 at 21:12 UTC.
+
+31. A second two-tone level that signoff refused
+------------------------------------------------
+
+The first ``make linearity`` stopped at its second two-tone level with
+``SIGNOFF ERROR: the deck of bench im3 never uses {pair_dbm}``, because the
+deck used pair_dbm only inside a longer expression, and ``--at`` wants the
+parameter written as it is. The deck now passes each level to its control
+block as it is and computes the EMF there. The second level ran on
+2026-12-24 at 23:15 UTC, and the products rise 3.04 dB per dB between -40
+and -35 dBm a tone at tt (``runs/linearity.md``).

@@ -44,7 +44,13 @@ def corner_figures(runs, corner):
 
 def second_level(runs, first_pair):
     """Rise of the products from a second two-tone level at tt."""
-    folder = bench_folder(runs, "im3", "tt")
+    # signoff names a run with a set level after the corner and the level
+    bench = os.path.join(runs, "spec", "im3")
+    found = sorted(name for name in os.listdir(bench) if name.startswith("tt")) \
+        if os.path.isdir(bench) else []
+    if len(found) != 1:
+        raise TableError(f"{bench}: expected one run at tt, found {len(found)}")
+    folder = os.path.join(bench, found[0])
     try:
         pair = im3.read_record(os.path.join(folder, "twotone.txt"))
         level, _, _, iip3 = im3.intercept(pair)
@@ -94,7 +100,7 @@ def record(figures, model, second, run):
     lines = ["# GOMIN linearity on the transistors", "",
              f"`make linearity` ran the im3 and sp benches at every corner, the model "
              f"bench at tt, and the im3 bench at tt with two tones of {level:.1f} dBm, "
-             f"in the runs of {run}. Every figure comes from the extracted core with "
+             f"in {run}. Every figure comes from the extracted core with "
              f"the wake and buffer blocks as schematics.", "",
              "| Corner | IIP3 (dBm) | comp_db (dB) | small_gain_db (dB) | sp gain_db (dB) "
              "| Difference (dB) |",
@@ -106,8 +112,8 @@ def record(figures, model, second, run):
                      f"{values['gain_difference_db']:+.3f} |")
     tt = figures["tt"]
     lines += ["", f"At tt the lower product gives {tt['iip3_lower_dbm']:.2f} dBm and the "
-              f"upper {tt['iip3_upper_dbm']:.2f} dBm, and the table takes the lower of "
-              f"the two. With tones of {level:.1f} dBm the IIP3 reads {iip3:.2f} dBm, "
+              f"upper {tt['iip3_upper_dbm']:.2f} dBm, and the table takes the lower "
+              f"intercept. With tones of {level:.1f} dBm the IIP3 reads {iip3:.2f} dBm, "
               f"and the products rise {slope:.2f} dB per dB of tone level from there to "
               f"{tt['pair_dbm']:.1f} dBm. The model reads {model:.2f} dBm on the same "
               f"two-tone case at tt."]
