@@ -17,13 +17,18 @@ Iref   vdd    iref   100u
 Ven    enp    0      {vdd}
 Ren    enp    en     1k
 
+* bypass select, low for the amplifier; a bypass row sets bypass=1
+.param bypass=0
+Vbyp   bypp   0      {bypass*vdd}
+Rbyp   bypp   byp    1k
+
 * two tones in series through the 50 ohm port, amplitudes set per run
 Vtone1 tone   0      dc 0 sin(0 0 2.44e9)
 Vtone2 src    tone   dc 0 sin(0 0 2.45e9)
 Rsrc   src    rfin   50
 Cload  rfout  0      200f
 
-Xdut   rfin   rfout  en     iref   vdd    0      gomin
+Xdut   rfin   rfout  en     byp    iref   vdd    0      gomin
 
 * Gear damps a 2.44 GHz tone, so the step is capped at 4 ps, where the weak
 * tone's gain stays within 0.07 dB of the .ac gain at ss_hot (0.10 dB at

@@ -11,12 +11,17 @@ Iref   vdd    iref   100u
 Ven    enp    0      {vdd}
 Ren    enp    en     1k
 
+* bypass select, low for the amplifier; a bypass row sets bypass=1
+.param bypass=0
+Vbyp   bypp   0      {bypass*vdd}
+Rbyp   bypp   byp    1k
+
 * 50 ohm port, noiseless; its 290 K noise is added from the transfer
 Vsrc   src    0      dc 0 ac 1
 Rsrc   src    rfin   50 noisy=0
 Cload  rfout  0      200f
 
-Xdut   rfin   rfout  en     iref   vdd    0      gomin
+Xdut   rfin   rfout  en     byp    iref   vdd    0      gomin
 
 .control
 set num_threads=1

@@ -9,13 +9,18 @@
 Vdd    vdd    0      {vdd}
 Ven    enp    0      0
 Ren    enp    en     1k
+
+* bypass select, low for the amplifier; a bypass row sets bypass=1
+.param bypass=0
+Vbyp   bypp   0      {bypass*vdd}
+Rbyp   bypp   byp    1k
 Iref   vdd    iref   0
 
 * quiet 50 ohm port and the mixer load
 Rsrc   rfin   0      50
 Cload  rfout  0      200f
 
-Xdut   rfin   rfout  en     iref   vdd    0      gomin
+Xdut   rfin   rfout  en     byp    iref   vdd    0      gomin
 
 .control
 set num_threads=1

@@ -13,11 +13,16 @@ Iref   vdd    iref   100u
 Ven    enp    0      pulse(0 {vdd} 20n 100p 100p 1 2)
 Ren    enp    en     1k
 
+* bypass select, low for the amplifier; a bypass row sets bypass=1
+.param bypass=0
+Vbyp   bypp   0      {bypass*vdd}
+Rbyp   bypp   byp    1k
+
 * quiet 50 ohm port and the mixer load
 Rsrc   rfin   0      50
 Cload  rfout  0      200f
 
-Xdut   rfin   rfout  en     iref   vdd    0      gomin
+Xdut   rfin   rfout  en     byp    iref   vdd    0      gomin
 
 .control
 set num_threads=1

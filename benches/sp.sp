@@ -17,6 +17,11 @@ Iref   vdd    iref   100u
 Ven    enp    0      {vdd}
 Ren    enp    en     1k
 
+* bypass select, low for the amplifier; a bypass row sets bypass=1
+.param bypass=0
+Vbyp   bypp   0      {bypass*vdd}
+Rbyp   bypp   byp    1k
+
 * 50 ohm port and the mixer load
 Vsrc   src    0      dc 0 ac 1
 Rsrc   src    rfin   50
@@ -26,7 +31,7 @@ Cload  rfout  0      200f
 Iport1 0      rfin   dc 0 ac 0
 Iport2 0      rfout  dc 0 ac 0
 
-Xdut   rfin   rfout  en     iref   vdd    0      gomin
+Xdut   rfin   rfout  en     byp    iref   vdd    0      gomin
 
 .control
 set num_threads=1

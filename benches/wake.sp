@@ -19,6 +19,9 @@ Ven    enp    0      pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 
 +                        {t4} {vdd} {t4+edge} 0 {t5} 0 {t5+edge} {vdd} {t6} {vdd} {t6+edge} 0
 +                        {t7} 0 {t7+edge} {vdd})
 Ren    enp    en     1k
+
+* amplifier mode
+Vbyp   byp    0      0
 Iref   vdd    iref   pwl(0 0 {t1+iref_delay} 0 {t1+iref_delay+edge} 100u {t2} 100u {t2+edge} 0
 +                        {t3+iref_delay} 0 {t3+iref_delay+edge} 100u {t4} 100u {t4+edge} 0
 +                        {t5+iref_delay} 0 {t5+iref_delay+edge} 100u {t6} 100u {t6+edge} 0
@@ -29,7 +32,7 @@ Vsrc   src    0      sin(0 6.325m 2.44e9)
 Rsrc   src    rfin   50
 Cload  rfout  0      200f
 
-Xdut   rfin   rfout  en     iref   vdd    0      gomin
+Xdut   rfin   rfout  en     byp    iref   vdd    0      gomin
 
 .control
 set num_threads=1

@@ -1,12 +1,12 @@
 * ==============================================================================
 * gomin_macro.spice    GOMIN macro top level and its routes
 * ==============================================================================
-.subckt gomin rfin rfout en iref vdd vss
+.subckt gomin rfin rfout en byp iref vdd vss
 
 * Lumped coils, outside the drawn core
 XLg    rfin  gin   gomin_coil  l=5.4n
 XLs    src   vss   gomin_coil  l=1.45n
-XLd    vdd   drn   gomin_coil  l=5n
+XLd    vdd   drn   gomin_coil  l=4.7n
 
 * Routes outside the drawn core, estimated at about 0.2 fF/um of TopMetal1
 * run rfin to Lg, 100 um
@@ -22,7 +22,8 @@ XCr5   iref  vss   cparasitic  C=25f
 
 * Leaf blocks
 Xcore  gin   src   drn   casc  iref  vfilt gate  vdd   vss         gomin_core
-Xwake  en    iref  casc  vfilt gate  vbn   rfout vdd   vss         gomin_wake
+Xwake  en    byp   iref  casc  vfilt gate  vbn   rfout bon   bon_n vdd   vss   gomin_wake
 Xbuf   drn   rfout vbn   casc  vdd   vss                           gomin_buf
+Xbyp   gin   drn   bon   bon_n vdd   vss                           gomin_byp
 
 .ends gomin

@@ -17,6 +17,9 @@ C {opin.sym} -400 -100 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=rfout}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=vss}
+C {ipin.sym} -400 60 0 0 {name=p10 lab=byp}
+C {opin.sym} -400 100 0 0 {name=p11 lab=bon}
+C {opin.sym} -400 140 0 0 {name=p12 lab=bon_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=Mi1p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 reason="en_n rises in 0.2 ns into the reset and casc driver gates"
 format="* @reason
@@ -34,7 +37,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=Mi2p l=0.18u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="enb feeds Rtime and three small gates, L 0.18 um for leakage"
+reason="enb feeds the vbn switch, the rfout pull and the bypass NAND, L 0.18 um for leakage"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 220 -430 0 0 {name=l9 lab=vdd}
@@ -42,7 +45,7 @@ C {lab_pin.sym} 180 -400 0 0 {name=l10 lab=en_n}
 C {lab_pin.sym} 220 -370 0 0 {name=l11 lab=enb}
 C {lab_pin.sym} 220 -400 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mi2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="holds enb and Rtime at vss in power-down"
+reason="holds enb at vss in power-down"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=enb}
@@ -66,10 +69,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l22 lab=en_n}
 C {lab_pin.sym} 420 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rtime w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1
-reason="124 kohm from enb, never from vdd, so no current in power-down"
+reason="124 kohm from sen, never from vdd, so no current in power-down or bypass"
 format="* @reason
 @spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
-C {lab_pin.sym} 0 370 0 0 {name=l25 lab=enb}
+C {lab_pin.sym} 0 370 0 0 {name=l25 lab=sen}
 C {lab_pin.sym} 0 430 0 0 {name=l26 lab=ts}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=Ctime model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X
 reason="1 pF, RC 124 ns, pulse near 95 ns at tt, 80 to 115 ns over corners"
@@ -78,11 +81,11 @@ format="* @reason
 C {lab_pin.sym} 200 370 0 0 {name=l27 lab=ts}
 C {lab_pin.sym} 200 430 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=Mrst l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="empties Ctime within 0.5 ns of en falling at ss_cold, 16 um took 0.51 ns"
+reason="empties Ctime within 0.5 ns of the stage enable falling at ss_cold, 16 um took 0.51 ns"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=ts}
-C {lab_pin.sym} 580 200 0 0 {name=l30 lab=en_n}
+C {lab_pin.sym} 580 200 0 0 {name=l30 lab=sen_n}
 C {lab_pin.sym} 620 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=Md1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -122,7 +125,7 @@ reason="NOR pull-up, two in series, stack keeps leakage low"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 1020 -430 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 980 -400 0 0 {name=l50 lab=en_n}
+C {lab_pin.sym} 980 -400 0 0 {name=l50 lab=sen_n}
 C {lab_pin.sym} 1020 -370 0 0 {name=l51 lab=nor_mid}
 C {lab_pin.sym} 1020 -400 0 0 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=Mo2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -138,7 +141,7 @@ reason="minimum logic width"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 1020 -30 0 0 {name=l57 lab=fcx}
-C {lab_pin.sym} 980 0 0 0 {name=l58 lab=en_n}
+C {lab_pin.sym} 980 0 0 0 {name=l58 lab=sen_n}
 C {lab_pin.sym} 1020 30 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mo2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -262,11 +265,11 @@ C {lab_pin.sym} 380 200 0 0 {name=l102 lab=enb}
 C {lab_pin.sym} 420 230 0 0 {name=l103 lab=vbn}
 C {lab_pin.sym} 420 200 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Mpg l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="switch of the gate pull, Rpg sets the rate"
+reason="switch of the gate pull, on in power-down and in bypass, Rpg sets the rate"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 820 170 0 0 {name=l105 lab=pull_gate}
-C {lab_pin.sym} 780 200 0 0 {name=l106 lab=en_n}
+C {lab_pin.sym} 780 200 0 0 {name=l106 lab=sen_n}
 C {lab_pin.sym} 820 230 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=Mpf l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -293,8 +296,8 @@ C {lab_pin.sym} 1420 170 0 0 {name=l117 lab=pull_vbn}
 C {lab_pin.sym} 1380 200 0 0 {name=l118 lab=en_n}
 C {lab_pin.sym} 1420 230 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rpg w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1
-reason="10 kohm, 33 ns with 4.1 pF on gate at bcs"
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Rpg w=0.5e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1
+reason="2.1 kohm holds gate near 50 mV in bypass, so M1 stays off at -5 dBm; 10 kohm left 0.5 dB of compression"
 format="* @reason
 @spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
 C {lab_pin.sym} 400 370 0 0 {name=l121 lab=gate}
@@ -326,7 +329,7 @@ C {lab_pin.sym} 1580 -400 0 0 {name=l130 lab=enb}
 C {lab_pin.sym} 1620 -370 0 0 {name=l131 lab=rfout}
 C {lab_pin.sym} 1620 -400 0 0 {name=l132 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=Cw1 model=cparasitic C=15f spiceprefix=X
-reason="en_n runs to the reset, casc driver and four pulls"
+reason="en_n runs to the casc driver, the stage-enable NOR and three pulls"
 format="* @reason
 @spiceprefix@name @pinlist @model C=@C"}
 C {lab_pin.sym} 1200 370 0 0 {name=l133 lab=en_n}
@@ -355,3 +358,117 @@ format="* @reason
 @spiceprefix@name @pinlist @model C=@C"}
 C {lab_pin.sym} 2000 370 0 0 {name=l141 lab=vbn}
 C {lab_pin.sym} 2000 430 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=Msp1 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="stage-enable NOR pull-up, two in series, L 0.18 um for leakage"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2220 -430 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 2180 -400 0 0 {name=l201 lab=byp}
+C {lab_pin.sym} 2220 -370 0 0 {name=l202 lab=sen_mid}
+C {lab_pin.sym} 2220 -400 0 0 {name=l203 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=Msp2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="stage enable sen is high only while en is high and byp low"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2220 -230 0 0 {name=l204 lab=sen_mid}
+C {lab_pin.sym} 2180 -200 0 0 {name=l205 lab=en_n}
+C {lab_pin.sym} 2220 -170 0 0 {name=l206 lab=sen}
+C {lab_pin.sym} 2220 -200 0 0 {name=l207 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Msn1 l=0.18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="holds sen low in power-down, L 0.18 um for leakage"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2220 -30 0 0 {name=l208 lab=sen}
+C {lab_pin.sym} 2180 0 0 0 {name=l209 lab=en_n}
+C {lab_pin.sym} 2220 30 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 2220 0 0 0 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=Msn2 l=0.18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="takes sen low in bypass, so the stage and its one-shot see one enable"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2420 -30 0 0 {name=l212 lab=sen}
+C {lab_pin.sym} 2380 0 0 0 {name=l213 lab=byp}
+C {lab_pin.sym} 2420 30 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 2420 0 0 0 {name=l215 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=Msip l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="sen_n rises in 0.2 ns into the reset and the gate pull, as en_n does"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2420 -430 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 2380 -400 0 0 {name=l217 lab=sen}
+C {lab_pin.sym} 2420 -370 0 0 {name=l218 lab=sen_n}
+C {lab_pin.sym} 2420 -400 0 0 {name=l219 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=Msin l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="sen_n low while the stage is on"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2620 -30 0 0 {name=l220 lab=sen_n}
+C {lab_pin.sym} 2580 0 0 0 {name=l221 lab=sen}
+C {lab_pin.sym} 2620 30 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 2620 0 0 0 {name=l223 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=Mbp1 l=0.18u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="bypass NAND, bon_n high in power-down, L 0.18 um for leakage"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2620 -430 0 0 {name=l224 lab=vdd}
+C {lab_pin.sym} 2580 -400 0 0 {name=l225 lab=enb}
+C {lab_pin.sym} 2620 -370 0 0 {name=l226 lab=bon_n}
+C {lab_pin.sym} 2620 -400 0 0 {name=l227 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=Mbp2 l=0.18u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="bypass NAND, bon_n high in amplifier mode"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2820 -430 0 0 {name=l228 lab=vdd}
+C {lab_pin.sym} 2780 -400 0 0 {name=l229 lab=byp}
+C {lab_pin.sym} 2820 -370 0 0 {name=l230 lab=bon_n}
+C {lab_pin.sym} 2820 -400 0 0 {name=l231 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=Mbn1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="bypass NAND, 4 um pulls the 40 um drn shunt gate low in 1 ns"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 2820 -30 0 0 {name=l232 lab=bon_n}
+C {lab_pin.sym} 2780 0 0 0 {name=l233 lab=enb}
+C {lab_pin.sym} 2820 30 0 0 {name=l234 lab=nand_mid}
+C {lab_pin.sym} 2820 0 0 0 {name=l235 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=Mbn2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="bypass NAND, second of the series pair"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 3020 -30 0 0 {name=l236 lab=nand_mid}
+C {lab_pin.sym} 2980 0 0 0 {name=l237 lab=byp}
+C {lab_pin.sym} 3020 30 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 3020 0 0 0 {name=l239 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=Mbip l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+reason="bon rises to vdd into the 10 um series switch's gate"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 3020 -430 0 0 {name=l240 lab=vdd}
+C {lab_pin.sym} 2980 -400 0 0 {name=l241 lab=bon_n}
+C {lab_pin.sym} 3020 -370 0 0 {name=l242 lab=bon}
+C {lab_pin.sym} 3020 -400 0 0 {name=l243 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=Mbin l=0.18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+reason="holds bon and the series switch's gate at vss in power-down and amplifier mode"
+format="* @reason
+@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
+C {lab_pin.sym} 3220 -30 0 0 {name=l244 lab=bon}
+C {lab_pin.sym} 3180 0 0 0 {name=l245 lab=bon_n}
+C {lab_pin.sym} 3220 30 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 3220 0 0 0 {name=l247 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 400 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X
+reason="sen_n runs to the reset, the gate pull and the one-shot NOR"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 2200 370 0 0 {name=l248 lab=sen_n}
+C {lab_pin.sym} 2200 430 0 0 {name=l249 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=Cw7 model=cparasitic C=15f spiceprefix=X
+reason="bon run to the bypass block, 100 um"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 2400 370 0 0 {name=l250 lab=bon}
+C {lab_pin.sym} 2400 430 0 0 {name=l251 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 400 0 0 {name=Cw8 model=cparasitic C=15f spiceprefix=X
+reason="bon_n run to the bypass block, 100 um"
+format="* @reason
+@spiceprefix@name @pinlist @model C=@C"}
+C {lab_pin.sym} 2600 370 0 0 {name=l252 lab=bon_n}
+C {lab_pin.sym} 2600 430 0 0 {name=l253 lab=vss}

@@ -14,13 +14,16 @@
 Vdd    vdd    0      {vdd}
 Ven    enp    0      pwl(0 0 20n 0 20.1n {vdd})
 Ren    enp    en     1k
+
+* amplifier mode
+Vbyp   byp    0      0
 Iref   vdd    iref   pwl(0 0 20n 0 20.1n 100u)
 
 * quiet 50 ohm port and the mixer load
 Rsrc   rfin   0      50
 Cload  rfout  0      200f
 
-X1     rfin   rfout  en     iref   vdd    0      gomin
+X1     rfin   rfout  en     byp    iref   vdd    0      gomin
 
 .control
 set num_threads=1

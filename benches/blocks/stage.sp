@@ -38,7 +38,8 @@ Xcore  gin    src    drn    casc   iref   vfilt  gate   vdd    0      gomin_core
 * the gate and its cascode driver sets how well casc holds.
 Ven    enp    0      {vdd}
 Ren    enp    en     1k
-Xwake  en     iref   casc   vfilt  gate   vbn    rfout  vdd    0      gomin_wake
+Vbyp   byp    0      0
+Xwake  en     byp    iref   casc   vfilt  gate   vbn    rfout  bon    bon_n  vdd    0      gomin_wake
 
 * the buffer loads the tank in operation
 Xbuf   drn    rfout  vbn    casc   vdd    0      gomin_buf

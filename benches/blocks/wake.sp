@@ -21,6 +21,9 @@ Ven    enp    0      dc {vdd} pwl(0 0 50n 0 50.1n {vdd} 400n {vdd} 400.1n 0 401n
 +                        1250n 0 1250.1n {vdd} 1251n {vdd} 1251.1n 0 1500n 0 1500.1n {vdd})
 Ren    enp    en     1k
 
+* amplifier mode
+Vbyp   byp    0      0
+
 * reference follows en
 Iref   vdd    iref   dc 100u pwl(0 0 50n 0 50.1n 100u 400n 100u 400.1n 0 401n 0 401.1n 100u
 +                        750n 100u 750.1n 0 760n 0 760.1n 100u 1100n 100u 1100.1n 0
@@ -30,7 +33,7 @@ Iref   vdd    iref   dc 100u pwl(0 0 50n 0 50.1n 100u 400n 100u 400.1n 0 401n 0 
 Rsrc   rfin   0      50
 Cload  rfout  0      200f
 
-X1     rfin   rfout  en     iref   vdd    0      gomin
+X1     rfin   rfout  en     byp    iref   vdd    0      gomin
 
 * switch test, open in the main run: a small current drawn from gate
 Itest  x1.gate  0        dc {itest} pwl(0 0 60n 0 61n {itest})
