@@ -357,3 +357,51 @@ parameter written as it is. The deck now passes each level to its control
 block as it is and computes the EMF there. The second level ran on
 2026-12-24 at 23:15 UTC, and the products rise 3.04 dB per dB between -40
 and -35 dBm a tone at tt (``runs/linearity.md``).
+
+32. Tank detuned by the bypass block
+------------------------------------
+
+With gomin_byp in place and Ld at 5 nH, the amplifier's gain at tt fell from
+22.39 to 21.74 dB, and the gain peaked at 2.31 GHz. In amplifier mode the
+open drn shunt and the DC block's far side add about 40 fF to drn. Ld was
+lowered to 4.7 nH, which puts the peak at 2.39 GHz and the gain at 22.25 dB.
+Scratch runs of a prototype deck of the path near 00:25 UTC on 2026-12-25,
+then ``signoff sim signoff/gomin.toml sp`` at every corner, started at
+00:57 UTC, which reads 20.88 to 22.28 dB.
+
+33. Off stage conducting on bypass peaks
+----------------------------------------
+
+In bypass, one tone at -5 dBm lost 0.48 dB against one at -40 dBm at tt,
+and the supply current reached 5.2 mA on the peaks. The gate pull (10 kohm)
+held M1's gate at 0.11 V against the 11 uA that the mirror sends through Rf
+and Rb, and the 0.27 V of input swing that Cb couples to the gate turned M1
+on. Rpg is now 2.1 kohm, so the gate sits near 45 mV, and the prototype lost
+0.01 dB. ``signoff sim signoff/gomin.toml tone`` at every corner, started
+2026-12-25 at 00:57 UTC, reads -0.18 to +0.51 dB for byp_comp.
+
+34. Open bypass switches turned on by the amplifier's swing
+-----------------------------------------------------------
+
+The im3 bench at tt (00:35 UTC) read comp_20 0.54 dB against 0.40 dB before
+the bypass block. At -20 dBm, drn swings 0.5 V about vdd, and the 2.4 pF DC
+block carries that swing to the series switch's far side, which went to
+-0.43 V while the switch's gate was held at 0 V. drn's peaks also reached
+1.69 V against the open shunt PMOS's gate at vdd. Both gates are now fed
+through 20 kohm, so they follow the channel at 2.44 GHz. A probe deck of
+both tones read 0.38 dB with the feeds, 0.49 dB with the series switch's far
+side held at vdd instead, and 0.54 dB without either.
+``signoff sim signoff/gomin.toml tone --at bypass=0 --at strong_dbm=-20`` at
+every corner, started 01:09 UTC, reads 0.26 to 0.88 dB (ss_cold).
+
+35. Model bench at 1.2 V at every corner
+----------------------------------------
+
+The model bench's transistor decks put the corner's header where the
+macro's include was, so the deck's own ``.param vdd=1.2`` came after it and
+won, and the stage, buffer and macro runs of ss_hot read a drain at
+1.200 V. The bench now puts the header's parameters after each deck's own,
+and the model's decks take their supply from vdd. At ss_hot model_gain reads
+0.25 dB and model_byp_gain 0.18 dB.
+``signoff sim signoff/gomin.toml model --corner ss_hot``, started
+2026-12-25 at 00:53 UTC.

@@ -30,6 +30,7 @@ class Bench:
     name: str
     bench: str
     settings: tuple = ()
+    at: tuple = ()
 
 
 @dataclass
@@ -54,7 +55,12 @@ BENCHES = [
     Bench("buf_block",      "buf_block"),
     Bench("wake_iref_late", "wake", ("iref_delay=20e-9",)),
     Bench("wake_vdd_ramp",  "wake", ("vdd_ramp=1e-6",)),
+    Bench("byp_gain",       "sp",   at=("bypass=1",)),
+    Bench("byp_switch",     "byp_switch"),
 ]
+
+# whole-circuit transients of minutes, started first
+LONG_BENCHES = ("wake", "byp_switch")
 
 FIGURE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*(\S+)")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|"
@@ -89,6 +95,16 @@ def every_corner_rows(rows):
     return [row for row in rows if "corners" not in row and "samples" not in row]
 
 
+def row_applies(row, bench):
+    """A row is judged on the run made with exactly its own conditions (its at table)."""
+    if row["figure"].split(".", 1)[0] != bench.bench:
+        return False
+    wanted = {name: float(value) for name, value in row.get("at", {}).items()}
+    given = {name: float(value) for name, value in
+             (setting.split("=", 1) for setting in bench.at)}
+    return wanted == given
+
+
 def conditions(corner, settings):
     values = dict(setting.split("=", 1) for setting in settings)
     vdd = float(values.get("vdd", corner["vdd"]))
@@ -107,12 +123,12 @@ def run_name(bench, crossing):
 def command(config, bench, crossing, folder):
     line = ["signoff", "sim", config, bench.bench, "--corner", crossing.corner,
             "--samples", "0", "-j", "1", "--out", str(folder)]
-    for setting in crossing.settings + bench.settings:
+    for setting in crossing.settings + bench.settings + bench.at:
         line += ["--at", setting]
     return line
 
 
-def simulate(config, out, jobs=JOBS):
+def simulate(config, out, benches, jobs=JOBS):
     out.mkdir(parents=True, exist_ok=True)
 
     def one(pair):
@@ -126,9 +142,9 @@ def simulate(config, out, jobs=JOBS):
             except OSError as error:
                 console.write(f"signoff sim did not start: {error}\n")
 
-    # The whole circuit's wake runs take minutes, the block runs seconds.
-    pairs = [(bench, crossing) for crossing in CROSSINGS for bench in BENCHES]
-    pairs.sort(key=lambda pair: pair[0].bench != "wake")
+    # The whole circuit's transients take minutes, the block runs seconds.
+    pairs = [(bench, crossing) for crossing in CROSSINGS for bench in benches]
+    pairs.sort(key=lambda pair: pair[0].bench not in LONG_BENCHES)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, pairs))
 
@@ -263,7 +279,7 @@ def table(header, lines):
     return "\n".join(text)
 
 
-def record(runs, corners, rows, commit, changed, started, config):
+def record(runs, corners, rows, commit, changed, started, config, benches=BENCHES):
     crossing_names = [crossing.name for crossing in CROSSINGS]
     state = "with uncommitted changes in tracked files" if changed else "with a clean tree"
     text = ["# GOMIN corner crossings", "",
@@ -274,7 +290,12 @@ def record(runs, corners, rows, commit, changed, started, config):
             "The whole circuit's wake bench runs twice, once with iref rising 20 ns after "
             "each rise of en (`wake_iref_late`, `--at iref_delay=20e-9`) and once with vdd "
             "ramping from 0 V over 1 us from the first rise of en (`wake_vdd_ramp`, "
-            "`--at vdd_ramp=1e-6`).", "",
+            "`--at vdd_ramp=1e-6`). The sp bench runs in bypass (`byp_gain`, "
+            "`--at bypass=1`), and the byp_switch bench runs as it is."
+            + ("" if benches == BENCHES else
+               " This record holds only the runs "
+               + ", ".join(f"`{bench.name}`" for bench in benches)
+               + ", chosen with `--only`."), "",
             "The crossings are listed in the table below.", "",
             table(["Crossing", "Corner", "Conditions", "signoff sim"],
                   [[crossing.name, crossing.corner,
@@ -287,9 +308,8 @@ def record(runs, corners, rows, commit, changed, started, config):
     failures = [f"{run.bench.name} at {run.crossing.name}: the run failed ({run.failure})"
                 for run in runs if run.failure]
     for row in rows:
-        bench_name = row["figure"].split(".", 1)[0]
-        for bench in BENCHES:
-            if bench.bench != bench_name:
+        for bench in benches:
+            if not row_applies(row, bench):
                 continue
             cells = []
             for crossing in CROSSINGS:
@@ -306,8 +326,9 @@ def record(runs, corners, rows, commit, changed, started, config):
 
     text += ["## 2. Rows", "",
              "Every row of the configuration that holds at every corner and reads a "
-             "figure of these benches is judged in the table below. Rows tied to named "
-             "corners or to mismatch samples are not judged at a crossing.", "",
+             "figure of these benches is judged in the table below, on the run made "
+             "with the row's own conditions (bypass rows on `byp_gain`). Rows tied to "
+             "named corners or to mismatch samples are not judged at a crossing.", "",
              table(["Row", "Run", "Figure", "Limit"] + crossing_names, judged), ""]
 
     text += ["## 3. Failures", ""]
@@ -320,7 +341,7 @@ def record(runs, corners, rows, commit, changed, started, config):
 
     text += ["## 4. Figures", "",
              "Each table below gives the figures that one bench printed at each crossing."]
-    for number, bench in enumerate(BENCHES, start=1):
+    for number, bench in enumerate(benches, start=1):
         own = [next(run for run in runs if run.bench == bench and run.crossing == crossing)
                for crossing in CROSSINGS]
         names = list(dict.fromkeys(name for run in own for name in run.figures))
@@ -346,7 +367,12 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--no-run", action="store_true",
                         help="write the record from the runs already in --out")
+    parser.add_argument("--only", action="append", metavar="RUN",
+                        choices=[bench.name for bench in BENCHES],
+                        help="run and record these runs alone (repeat for more)")
     arguments = parser.parse_args(argv)
+    benches = [bench for bench in BENCHES
+               if not arguments.only or bench.name in arguments.only]
 
     root = Path.cwd()
     out = Path(arguments.out)
@@ -364,13 +390,13 @@ def main(argv=None):
         return 1
 
     if not arguments.no_run:
-        simulate(arguments.config, out, max(1, min(arguments.jobs, JOBS)))
+        simulate(arguments.config, out, benches, max(1, min(arguments.jobs, JOBS)))
 
     runs = [read_run(Run(bench, crossing), out / run_name(bench, crossing),
                      out / f"{run_name(bench, crossing)}.log", posts.get(bench.bench, False))
-            for crossing in CROSSINGS for bench in BENCHES]
+            for crossing in CROSSINGS for bench in benches]
     text, failures = record(runs, corners, every_corner_rows(rows), commit, changed,
-                            started, arguments.config)
+                            started, arguments.config, benches)
     Path(arguments.record).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.record).write_text(text)
 

@@ -138,22 +138,29 @@ def product_slope(first, second):
     return (product_b - product_a) / (level_b - level_a)
 
 
-def linearity_figures(weak, strong, pair):
+def compression_figures(weak, strong):
     weak_dbm, small_gain = one_tone(weak)
     strong_dbm, strong_gain = one_tone(strong)
     if strong_dbm < weak_dbm + 10:
         raise PostError(f"strong tone of {strong_dbm:.1f} dBm is not 10 dB above the "
                         f"weak tone of {weak_dbm:.1f} dBm (records swapped?)")
-    pair_dbm, below, above, iip3 = intercept(pair)
     return {
-        "iip3_dbm": iip3,
-        "iip3_lower_dbm": below,
-        "iip3_upper_dbm": above,
         "comp_db": small_gain - strong_gain,
         "small_gain_db": small_gain,
         "strong_gain_db": strong_gain,
         "weak_dbm": weak_dbm,
         "strong_dbm": strong_dbm,
+    }
+
+
+def linearity_figures(weak, strong, pair):
+    compression = compression_figures(weak, strong)
+    pair_dbm, below, above, iip3 = intercept(pair)
+    return {
+        "iip3_dbm": iip3,
+        "iip3_lower_dbm": below,
+        "iip3_upper_dbm": above,
+        **compression,
         "pair_dbm": pair_dbm,
     }
 
@@ -175,11 +182,17 @@ def main(argv=None):
     parser.add_argument("--pair", default="twotone.txt")
     parser.add_argument("--second-pair", help="two-tone record at another level, "
                         "for the rise of the products")
+    parser.add_argument("--one-tone", action="store_true",
+                        help="read the weak and strong records alone, for compression")
     args = parser.parse_args(argv)
+    if args.one_tone and args.second_pair:
+        parser.error("--second-pair needs the two-tone records, not --one-tone")
 
     # each record is read and checked on its own, so a message names its file
     records = {}
-    for name in filter(None, (args.weak, args.strong, args.pair, args.second_pair)):
+    names = (args.weak, args.strong) if args.one_tone else (
+        args.weak, args.strong, args.pair, args.second_pair)
+    for name in filter(None, names):
         try:
             records[name] = read_record(name)
             (one_tone if name in (args.weak, args.strong) else intercept)(records[name])
@@ -187,8 +200,11 @@ def main(argv=None):
             print(failure_message("gomin.im3", name, error), file=sys.stderr)
             return 1
     try:
-        figures = linearity_figures(records[args.weak], records[args.strong],
-                                    records[args.pair])
+        if args.one_tone:
+            figures = compression_figures(records[args.weak], records[args.strong])
+        else:
+            figures = linearity_figures(records[args.weak], records[args.strong],
+                                        records[args.pair])
         if args.second_pair:
             figures["im3_slope"] = product_slope(records[args.pair],
                                                  records[args.second_pair])

@@ -34,6 +34,23 @@ STAGE_NAMES = ["gate_dc", "drain_dc_ma", "cex_copy_ff",
 BUFFER_NAMES = ["gain_re", "gain_im", "out_noise",
                 "out_admittance_re", "out_admittance_im"]
 
+# Stage off, as in bypass: each of gate, source and drain driven in turn
+OFF_PORTS = ("gate", "src", "drn")
+OFF_STAGE_NAMES = ["gin_gate_re", "gin_gate_im"] + [
+    f"off_{driven}_{port}_{part}" for driven in OFF_PORTS for port in OFF_PORTS
+    for part in ("re", "im")]
+OFF_BRANCHES = {("gate",): "gate", ("src",): "src", ("drn",): "drn",
+                ("gate", "src"): "gs", ("gate", "drn"): "gd", ("src", "drn"): "sd"}
+OFF_ASYMMETRY = 0.05
+
+# Bypass block two-port between gin and drn, as byp.sp writes it
+BYPASS_COLUMNS = ["frequency", "y11_re", "y11_im", "y21_re", "y21_im",
+                  "y12_re", "y12_im", "y22_re", "y22_im"]
+BYPASS_MISFIT = 0.05
+# the model's own decks run from 2.0 to 3.0 GHz; below 2 GHz the open
+# switches' gate feeds leave the pi 6% out
+BYPASS_BAND = (2.0e9, 3.0e9)
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -303,6 +320,152 @@ def fit_stage(values, temperature_c, frequency=FREQUENCY):
     return Stage(cb=cb, c_gin=c_gin, gamma=gamma, coil_q=coil_q, misfit=misfit, **elements)
 
 
+# ==============================================================================
+# Stage off and the bypass block
+# ==============================================================================
+
+@dataclass(frozen=True)
+class OffStage:
+    """Branches among gate, source and drain of the stage off, with gin held.
+
+    Each is a conductance g and a capacitance c: gate, src and drn to
+    ground, gs, gd and sd between the pairs.
+    """
+    g: dict
+    c: dict
+    asymmetry: float
+
+
+def fit_off_stage(values, frequency=FREQUENCY):
+    """Stage-off admittance matrix of the stage bench, as a network of branches."""
+    omega = 2 * math.pi * frequency
+    size = len(OFF_PORTS)
+    matrix = np.zeros((size, size), dtype=complex)
+    for column, driven in enumerate(OFF_PORTS):
+        for row, port in enumerate(OFF_PORTS):
+            matrix[row, column] = _complex(values, f"off_{driven}_{port}")
+
+    # the gate current also carries Cb to gin, held at AC ground
+    matrix[0, 0] += _complex(values, "gin_gate")
+    scale = np.max(np.abs(matrix))
+    if not scale > 0:
+        raise ModelError("stage-off runs carry no current")
+
+    # M1 is off, so the network is passive and near reciprocal
+    asymmetry = float(np.max(np.abs(matrix - matrix.T)) / scale)
+    if asymmetry > OFF_ASYMMETRY:
+        raise ModelError(f"stage-off admittances are not reciprocal: worst difference "
+                         f"{100 * asymmetry:.3g}% of the largest")
+    symmetric = (matrix + matrix.T) / 2
+
+    g, c = {}, {}
+    for nodes, name in OFF_BRANCHES.items():
+        if len(nodes) == 1:
+            index = OFF_PORTS.index(nodes[0])
+            branch = symmetric[index].sum()
+            if branch.real < 0 or branch.imag < 0:
+                raise ModelError(f"stage-off admittance {branch:.4g} S from {nodes[0]} to "
+                                 f"ground is not a conductance with a capacitance")
+        else:
+            branch = -symmetric[OFF_PORTS.index(nodes[0]), OFF_PORTS.index(nodes[1])]
+        g[name], c[name] = branch.real, branch.imag / omega
+    return OffStage(g, c, asymmetry)
+
+
+def bypass_matrices(table):
+    """Frequencies and the 2 x 2 admittance matrices of one state of byp.sp."""
+    frequency = np.asarray(table["frequency"], dtype=float)
+    matrices = np.empty((frequency.size, 2, 2), dtype=complex)
+    for row in (1, 2):
+        for column in (1, 2):
+            name = f"y{row}{column}"
+            matrices[:, row - 1, column - 1] = (np.asarray(table[f"{name}_re"], dtype=float)
+                                                + 1j * np.asarray(table[f"{name}_im"],
+                                                                  dtype=float))
+    if frequency.size == 0 or not np.all(np.isfinite(matrices)):
+        raise ModelError("bypass block table is empty or holds a value that is not finite")
+    return frequency, matrices
+
+
+@dataclass(frozen=True)
+class PathState:
+    """One state of the bypass block as a pi between gin and drn.
+
+    The path is r in series with c (r = 0 for the open switch), and each end
+    has a conductance and a capacitance to ground.
+    """
+    r: float
+    c: float
+    g_gin: float
+    c_gin: float
+    g_drn: float
+    c_drn: float
+
+
+def pi_matrix(state, omega):
+    """Admittance matrix of the pi at omega, which may be an array."""
+    omega = np.asarray(omega, dtype=float)
+    path = 1j * omega * state.c / (1 + 1j * omega * state.c * state.r)
+    gin = state.g_gin + 1j * omega * state.c_gin
+    drn = state.g_drn + 1j * omega * state.c_drn
+    return np.moveaxis(np.array([[gin + path, -path], [-path, drn + path]]), [0, 1], [-2, -1])
+
+
+def _pi_state(matrix, omega, closed, name):
+    path = -(matrix[0, 1] + matrix[1, 0]) / 2
+    gin, drn = matrix[0, 0] - path, matrix[1, 1] - path
+    for end, shunt in (("gin", gin), ("drn", drn)):
+        if shunt.real < 0 or shunt.imag < 0:
+            raise ModelError(f"bypass block {name}: admittance {shunt:.4g} S at {end} is "
+                             f"not a conductance with a capacitance")
+    if closed:
+        impedance = 1 / path
+        if impedance.real <= 0 or impedance.imag >= 0:
+            raise ModelError(f"bypass block {name}: path impedance {impedance:.4g} ohm is "
+                             f"not a resistance in series with a capacitance")
+        r, c = impedance.real, -1 / (omega * impedance.imag)
+    else:
+        # the open switch leaves a capacitance of a few attofarads at most,
+        # whose loss is below any reading, so the path is that capacitance
+        r, c = 0.0, max(path.imag / omega, 0.0)
+    return PathState(r, c, gin.real, gin.imag / omega, drn.real, drn.imag / omega)
+
+
+@dataclass(frozen=True)
+class Bypass:
+    closed: PathState
+    open: PathState
+    misfit: float
+
+
+def fit_bypass(closed, open_, frequency=FREQUENCY):
+    """Pi of each state, taken at frequency, then held against the model's band.
+
+    closed and open_ are the tables of byp.sp with bon high and with bon low.
+    """
+    omega = 2 * math.pi * frequency
+    states, misfit = [], 0.0
+    for table, is_closed, name in ((closed, True, "closed"), (open_, False, "open")):
+        frequencies, matrices = bypass_matrices(table)
+        nearest = int(np.argmin(np.abs(frequencies - frequency)))
+        if abs(frequencies[nearest] - frequency) > 1e-6 * frequency:
+            raise ModelError(f"bypass block {name}: no point at {frequency:.6g} Hz")
+        state = _pi_state(matrices[nearest], omega, is_closed, name)
+        band = (frequencies >= BYPASS_BAND[0]) & (frequencies <= BYPASS_BAND[1])
+        if np.count_nonzero(band) < 3:
+            raise ModelError(f"bypass block {name}: fewer than 3 points from "
+                             f"{BYPASS_BAND[0]:.3g} to {BYPASS_BAND[1]:.3g} Hz")
+        predicted = pi_matrix(state, 2 * math.pi * frequencies[band])
+        scale = np.max(np.abs(matrices[band]), axis=(1, 2))
+        error = np.max(np.abs(predicted - matrices[band]), axis=(1, 2)) / scale
+        misfit = max(misfit, float(np.max(error)))
+        states.append(state)
+    if misfit > BYPASS_MISFIT:
+        raise ModelError(f"bypass block does not fit its pi over the band: worst error "
+                         f"{100 * misfit:.3g}% of the largest admittance")
+    return Bypass(states[0], states[1], misfit)
+
+
 def fit_cubic(gate, current, centre):
     """Linear and cubic coefficients of the drain current about the bias."""
     gate = np.asarray(gate, dtype=float)
@@ -527,6 +690,19 @@ def large_signal(follower, sink, cascode, buffer, drain_bias):
     }
 
 
+def bypass_parameters(bypass, off):
+    """Model parameters of the bypass block in both states and of the stage off."""
+    closed, open_ = bypass.closed, bypass.open
+    result = {"rbp": closed.r, "cbp": closed.c, "gbg": closed.g_gin, "cbg": closed.c_gin,
+              "gbd": closed.g_drn, "cbd": closed.c_drn,
+              "cbpo": open_.c, "gbgo": open_.g_gin, "cbgo": open_.c_gin,
+              "gbdo": open_.g_drn, "cbdo": open_.c_drn}
+    for name in OFF_BRANCHES.values():
+        result[f"og_{name}"] = off.g[name]
+        result[f"oc_{name}"] = off.c[name]
+    return result
+
+
 def parameters(stage, gm_dc, g3, buffer, macro, curves, frequency=FREQUENCY):
     omega = 2 * math.pi * frequency
     # the cubic is scaled with the RF gm, so it keeps its DC ratio to gm
@@ -546,7 +722,8 @@ def parameters(stage, gm_dc, g3, buffer, macro, curves, frequency=FREQUENCY):
 
 
 def model_card(name, values):
-    body = " ".join(f"{key}={value:.8e}" for key, value in values.items())
+    body = " ".join(f"{key}={value:d}" if isinstance(value, int) else f"{key}={value:.8e}"
+                    for key, value in values.items())
     return f".model {name} gomin {body}\n"
 
 

@@ -61,7 +61,7 @@ def printed(folder, names):
 def model_runs(runs, corner):
     """The model's one-tone gains and two-tone figures at one corner."""
     folder = corner_folder(runs, corner)
-    bench = modelbench.Corner(folder, "", "", 0.0, corner)
+    bench = modelbench.Corner(folder, os.path.join(folder, "header.spice"), "", 0.0, corner)
     single = []
     for level in SINGLE_LEVELS_DBM:
         record = modelbench.tone_run(bench, f"record_tone_{level:+.0f}dbm", level)

@@ -1,6 +1,9 @@
 // ==============================================================================
-// gomin.va    GOMIN model with its large-signal limits
+// gomin.va    GOMIN model with its large-signal limits and its bypass mode
 // ==============================================================================
+// byp = 0 is the amplifier: the stage and the tank as fitted with the stage
+// on, and the bypass block open. byp = 1 is the bypass: the bypass block
+// closed, and the stage off, as its gate, source and drain admittances.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -9,7 +12,10 @@ module gomin(rfin, rfout, vdd, vss);
     inout rfin, rfout, vdd, vss;
     electrical rfin, rfout, vdd, vss;
     electrical gin, gate, channel, src, stack, drn;
-    electrical lg_mid, ls_mid, ld_mid;
+    electrical lg_mid, ls_mid, ld_mid, bp_mid;
+
+    // mode: 0 amplifier, 1 bypass
+    parameter integer byp = 0 from [0:1];
 
     // coils, L with the series loss of its Q
     parameter real lg  = 4.5e-9  from (0:inf);
@@ -78,10 +84,46 @@ module gomin(rfin, rfout, vdd, vss);
     parameter real co     = 0.25e-12 from [0:inf);
     parameter real sout   = 1e-22    from [0:inf);
 
+    // Bypass block, gin to drn, as a pi: the path a resistance in series
+    // with a capacitance, and a conductance with a capacitance at each end.
+    // Closed (bypass): switch, Rs and Cc; drn shunt switch and Rsh to vdd.
+    parameter real rbp    = 150      from (0:inf);
+    parameter real cbp    = 2.5e-12  from (0:inf);
+    parameter real gbg    = 5e-5     from [0:inf);
+    parameter real cbg    = 20e-15   from [0:inf);
+    parameter real gbd    = 7e-3     from [0:inf);
+    parameter real cbd    = 65e-15   from [0:inf);
+    // open (amplifier): the path is the open switch's capacitance alone
+    parameter real cbpo   = 0.0      from [0:inf);
+    parameter real gbgo   = 0.0      from [0:inf);
+    parameter real cbgo   = 7e-15    from [0:inf);
+    parameter real gbdo   = 0.0      from [0:inf);
+    parameter real cbdo   = 35e-15   from [0:inf);
+
+    // Stage off (bypass), gin's DC block aside: a conductance and a
+    // capacitance from each of gate, source and drain to ground and between
+    // each pair, the tank, Cex and the buffer input included. A pair's
+    // conductance may be a little below zero, as the stack node behind it
+    // leaves it. The stage-off branches carry no noise, as no block run
+    // measures noise in bypass.
+    parameter real og_gate = 5e-4    from [0:inf);
+    parameter real oc_gate = 0.6e-12 from [0:inf);
+    parameter real og_src  = 3e-5    from [0:inf);
+    parameter real oc_src  = 0.15e-12 from [0:inf);
+    parameter real og_drn  = 1.6e-3  from [0:inf);
+    parameter real oc_drn  = 0.85e-12 from [0:inf);
+    parameter real og_gs   = 0.0;
+    parameter real oc_gs   = 0.43e-12;
+    parameter real og_gd   = 0.0;
+    parameter real oc_gd   = 8e-15;
+    parameter real og_sd   = 0.0;
+    parameter real oc_sd   = 5e-15;
+
     real kt4, vgs;
     real igm2, igds2, knee, headroom;
     real ufol, xfol, ovf, ifol, xfol0, ovf0, ifol0;
     real vout, isink, isink0;
+    real rpath, cpath, gbgin, cbgin, gbdrn, cbdrn;
 
     // Terms go in separate contributions, because OpenVAF dropped the
     // whole gate branch when a conductance sum with 1 / rdc was one term.
@@ -94,56 +136,98 @@ module gomin(rfin, rfout, vdd, vss);
         I(rfin, vss)    <+ c_rfin * ddt(V(rfin, vss));
         I(gin, vss)     <+ c_gin * ddt(V(gin, vss));
 
-        // DC block, bias feed and wake switches on the outer gate. rdc is
+        // DC block and bias feed on the outer gate, in both modes. rdc is
         // only a noiseless DC path for the gate.
         I(gin, gate)      <+ cb * ddt(V(gin, gate));
         I(gate, vss)      <+ V(gate, vss) / rdc;
-        I(gate, vss)      <+ gp * V(gate, vss);
-        I(gate, vss)      <+ white_noise(kt4 * gp, "gp");
-        I(gate, vss)      <+ cg * ddt(V(gate, vss));
-        I(gate, src)      <+ cex * ddt(V(gate, src));
 
-        // gate resistance to the inner gate, Cgs and Cgd
-        I(gate, channel)  <+ V(gate, channel) / rg;
-        I(gate, channel)  <+ white_noise(kt4 / rg, "rg");
-        I(channel, src)   <+ cgs * ddt(V(channel, src));
-        I(channel, stack) <+ cgd * ddt(V(channel, stack));
-
-        // channel current with its cubic term and drain noise
-        vgs = V(channel, src);
-        I(stack, src)     <+ gm * vgs + g3 * vgs * vgs * vgs;
-        I(stack, src)     <+ white_noise(kt4 * gamma * gm, "channel");
-        I(stack, src)     <+ gmb * V(vss, src);
-        I(stack, src)     <+ gds * V(stack, src);
-
-        // source coil, junction and route
+        // source coil and route, Ld with its loss and the drain route
         V(src, ls_mid)    <+ ls * ddt(I(src, ls_mid));
         V(ls_mid, vss)    <+ rls * I(ls_mid, vss) + white_noise(kt4 * rls, "rls");
-        I(src, vss)       <+ (csb + c_src) * ddt(V(src, vss));
+        I(src, vss)       <+ c_src * ddt(V(src, vss));
+        V(drn, ld_mid)    <+ ld * ddt(I(drn, ld_mid));
+        V(ld_mid, vdd)    <+ rld * I(ld_mid, vdd) + white_noise(kt4 * rld, "rld");
+        I(drn, vss)       <+ c_drn * ddt(V(drn, vss));
 
-        // cascode: its source node, and its current from the drain
-        I(stack, vss)     <+ gst * V(stack, vss);
-        I(stack, vss)     <+ cst * ddt(V(stack, vss));
-        igm2  = -gcasc * V(stack, vss);
-        igds2 = gds2 * (V(drn, vdd) - V(stack, vss));
-        I(drn, stack)     <+ igm2;
-        I(drn, stack)     <+ igds2;
-        I(drn, stack)     <+ cds2 * ddt(V(drn, stack));
+        // Bypass block, closed in bypass and open in the amplifier
+        rpath = byp ? rbp : 0.0;
+        cpath = byp ? cbp : cbpo;
+        gbgin = byp ? gbg : gbgo;
+        cbgin = byp ? cbg : cbgo;
+        gbdrn = byp ? gbd : gbdo;
+        cbdrn = byp ? cbd : cbdo;
+        V(gin, bp_mid)    <+ rpath * I(gin, bp_mid) + white_noise(kt4 * rpath, "rpath");
+        I(bp_mid, drn)    <+ cpath * ddt(V(bp_mid, drn));
+        I(gin, vss)       <+ gbgin * V(gin, vss);
+        I(gin, vss)       <+ white_noise(kt4 * gbgin, "gbgin");
+        I(gin, vss)       <+ cbgin * ddt(V(gin, vss));
+        I(drn, vdd)       <+ gbdrn * V(drn, vdd);
+        I(drn, vdd)       <+ white_noise(kt4 * gbdrn, "gbdrn");
+        I(drn, vss)       <+ cbdrn * ddt(V(drn, vss));
 
-        // Cascode headroom. The stage current, bias and signal, is scaled by
-        // the drain curve of the stage bench less its slope at the bias,
-        // which the small-signal terms above already carry.
-        knee = tanh((vdc + V(drn, vdd) - vac) / vkc) * (1 + lc * (vdc + V(drn, vdd) - vdr))
-             / (tanh((vdc - vac) / vkc) * (1 + lc * (vdc - vdr)));
-        headroom = knee - 1 - sdc * V(drn, vdd);
-        I(drn, stack)     <+ (idc + igm2 + igds2) * headroom;
+        if (byp == 0) begin
+            // wake switches on the outer gate
+            I(gate, vss)      <+ gp * V(gate, vss);
+            I(gate, vss)      <+ white_noise(kt4 * gp, "gp");
+            I(gate, vss)      <+ cg * ddt(V(gate, vss));
+            I(gate, src)      <+ cex * ddt(V(gate, src));
 
-        // tank: Ld with its loss, rppd, trim, buffer input and routes
-        V(drn, ld_mid)  <+ ld * ddt(I(drn, ld_mid));
-        V(ld_mid, vdd)  <+ rld * I(ld_mid, vdd) + white_noise(kt4 * rld, "rld");
-        I(drn, vdd)     <+ gt * V(drn, vdd);
-        I(drn, vdd)     <+ white_noise(kt4 * gt, "gt");
-        I(drn, vss)     <+ (ctk + c_drn) * ddt(V(drn, vss));
+            // gate resistance to the inner gate, Cgs and Cgd
+            I(gate, channel)  <+ V(gate, channel) / rg;
+            I(gate, channel)  <+ white_noise(kt4 / rg, "rg");
+            I(channel, src)   <+ cgs * ddt(V(channel, src));
+            I(channel, stack) <+ cgd * ddt(V(channel, stack));
+
+            // channel current with its cubic term and drain noise
+            vgs = V(channel, src);
+            I(stack, src)     <+ gm * vgs + g3 * vgs * vgs * vgs;
+            I(stack, src)     <+ white_noise(kt4 * gamma * gm, "channel");
+            I(stack, src)     <+ gmb * V(vss, src);
+            I(stack, src)     <+ gds * V(stack, src);
+
+            // source junction
+            I(src, vss)       <+ csb * ddt(V(src, vss));
+
+            // cascode: its source node, and its current from the drain
+            I(stack, vss)     <+ gst * V(stack, vss);
+            I(stack, vss)     <+ cst * ddt(V(stack, vss));
+            igm2  = -gcasc * V(stack, vss);
+            igds2 = gds2 * (V(drn, vdd) - V(stack, vss));
+            I(drn, stack)     <+ igm2;
+            I(drn, stack)     <+ igds2;
+            I(drn, stack)     <+ cds2 * ddt(V(drn, stack));
+
+            // Cascode headroom. The stage current, bias and signal, is scaled by
+            // the drain curve of the stage bench less its slope at the bias,
+            // which the small-signal terms above already carry.
+            knee = tanh((vdc + V(drn, vdd) - vac) / vkc) * (1 + lc * (vdc + V(drn, vdd) - vdr))
+                 / (tanh((vdc - vac) / vkc) * (1 + lc * (vdc - vdr)));
+            headroom = knee - 1 - sdc * V(drn, vdd);
+            I(drn, stack)     <+ (idc + igm2 + igds2) * headroom;
+
+            // tank: rppd, trim and buffer input
+            I(drn, vdd)     <+ gt * V(drn, vdd);
+            I(drn, vdd)     <+ white_noise(kt4 * gt, "gt");
+            I(drn, vss)     <+ ctk * ddt(V(drn, vss));
+        end else begin
+            // Stage off: each branch a conductance and a capacitance, those
+            // to the drain about vdd, so that none carries DC. The inner
+            // gate and the stack are not used, so each is tied to a node.
+            I(gate, vss)  <+ og_gate * V(gate, vss);
+            I(gate, vss)  <+ oc_gate * ddt(V(gate, vss));
+            I(src, vss)   <+ og_src * V(src, vss);
+            I(src, vss)   <+ oc_src * ddt(V(src, vss));
+            I(drn, vdd)   <+ og_drn * V(drn, vdd);
+            I(drn, vss)   <+ oc_drn * ddt(V(drn, vss));
+            I(gate, src)  <+ og_gs * V(gate, src);
+            I(gate, src)  <+ oc_gs * ddt(V(gate, src));
+            I(gate, drn)  <+ og_gd * (V(gate, vss) - V(drn, vdd));
+            I(gate, drn)  <+ oc_gd * ddt(V(gate, drn));
+            I(src, drn)   <+ og_sd * (V(src, vss) - V(drn, vdd));
+            I(src, drn)   <+ oc_sd * ddt(V(src, drn));
+            V(channel, gate) <+ 0.0;
+            V(stack, vss)    <+ 0.0;
+        end
 
         // Follower channel from vdd into rfout, in its deviation from the
         // bias. kbf carries the body and drain terms of the output.

@@ -15,7 +15,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 WAKE_BLOCK = next(bench for bench in BENCHES if bench.name == "wake_block")
 WAKE_LATE = next(bench for bench in BENCHES if bench.name == "wake_iref_late")
+BYP_GAIN = next(bench for bench in BENCHES if bench.name == "byp_gain")
+BYP_SWITCH = next(bench for bench in BENCHES if bench.name == "byp_switch")
 SS_COLD = CROSSINGS[0]
+FF_HOT_1V08 = next(crossing for crossing in CROSSINGS if crossing.name == "ff_hot_1v08")
+SWITCH_ERR_DB = 0.0177528
 GATE_SETTLE = {"name": "gate_settle", "figure": "wake_block.gate_residue_mv",
                "min": -2, "max": 2, "unit": "mV"}
 
@@ -172,3 +176,96 @@ def test_main_records_missing_runs(tmp_path, monkeypatch):
     assert status == 1
     text = record.read_text()
     assert text.count("failed: no run folder under") == len(BENCHES) * len(CROSSINGS)
+
+
+# ==============================================================================
+# Bypass runs
+# ==============================================================================
+
+def config_rows():
+    _, rows, _ = crossings.load_config("benches/crossings.toml", ROOT)
+    return {row["name"]: row for row in rows}
+
+
+@pytest.mark.parametrize("row, runs", [
+    ("byp_gain", ["byp_gain"]),
+    ("byp_s11", ["byp_gain"]),
+    ("gain", []),
+    ("byp_comp", []),
+    ("byp_switch", ["byp_switch"]),
+    ("wake", ["wake_iref_late", "wake_vdd_ramp"]),
+])
+def test_rows_judged_on_runs_with_their_conditions(row, runs):
+    row = config_rows()[row]
+    assert [bench.name for bench in BENCHES if crossings.row_applies(row, bench)] == runs
+
+
+def test_conditions_compare_as_numbers():
+    row = {"figure": "sp.gain_db", "at": {"bypass": 1}}
+    assert crossings.row_applies(row, crossings.Bench("a", "sp", at=("bypass=1.0",)))
+    assert not crossings.row_applies(row, crossings.Bench("b", "sp", at=("bypass=0",)))
+    assert not crossings.row_applies(row, crossings.Bench("c", "sp"))
+
+
+def test_bypass_command_keeps_the_crossing_settings(tmp_path):
+    line = crossings.command("benches/crossings.toml", BYP_GAIN, FF_HOT_1V08, tmp_path)
+    assert line[:5] == ["signoff", "sim", "benches/crossings.toml", "sp", "--corner"]
+    assert line[-4:] == ["--at", "vdd=1.08", "--at", "bypass=1"]
+
+
+def test_long_runs_start_first(tmp_path, monkeypatch):
+    started = []
+
+    def fake_run(line, **options):
+        started.append(line[3])
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run)
+    crossings.simulate("benches/crossings.toml", tmp_path, BENCHES, jobs=1)
+    long_count = sum(bench.bench in crossings.LONG_BENCHES for bench in BENCHES) * len(CROSSINGS)
+    assert len(started) == len(BENCHES) * len(CROSSINGS)
+    assert set(started[:long_count]) == {"wake", "byp_switch"}
+    assert "byp_switch" not in started[long_count:]
+
+
+def test_switch_figures_from_post(tmp_path):
+    run = read(tmp_path, bench=BYP_SWITCH, has_post=True,
+               log="crossings_garbled.log", post="crossings_byp_switch.log")
+    assert run.failure == ""
+    assert run.figures["switch_err_db"] == pytest.approx(SWITCH_ERR_DB)
+    assert len(run.figures) == 9
+
+
+def test_switch_post_on_short_record_fails(tmp_path):
+    run = read(tmp_path, bench=BYP_SWITCH, has_post=True,
+               log="crossings_garbled.log", post="crossings_byp_switch_short.log")
+    assert run.failure == "printed no figures"
+    assert run.figures == {}
+
+
+def test_only_bypass_runs_recorded(tmp_path):
+    corners, rows, _ = crossings.load_config("benches/crossings.toml", ROOT)
+    benches = [BYP_GAIN, BYP_SWITCH]
+    runs = [Run(bench, crossing, figures={"gain_db": -3.9, "s11_db": -12.0, "k_min": 1.5,
+                                          "switch_err_db": 0.1})
+            for crossing in CROSSINGS for bench in benches]
+    runs[-1].figures["switch_err_db"] = 1.3
+    text, failures = crossings.record(runs, corners, crossings.every_corner_rows(rows),
+                                      "abc1234", False, "2026-12-25 10:00",
+                                      "benches/crossings.toml", benches)
+    judged = [line.split("|")[1].strip() for line in text.splitlines()
+              if line.startswith("| ") and (" holds" in line or " misses" in line)]
+    assert judged == ["byp_gain", "byp_s11", "byp_k", "byp_switch"]
+    assert "This record holds only the runs `byp_gain`, `byp_switch`" in text
+    assert failures == [f"byp_switch at {CROSSINGS[-1].name}: byp_switch reads 1.3 "
+                        "against at most 1 dB"]
+
+
+def test_main_only_records_chosen_runs(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    record = tmp_path / "crossings.md"
+    status = crossings.main(["--no-run", "--only", "byp_gain", "--out", str(tmp_path / "runs"),
+                             "--record", str(record)])
+    assert status == 1
+    text = record.read_text()
+    assert text.count("failed: no run folder under") == len(CROSSINGS)
+    assert "### 4.1 byp_gain" in text and "### 4.2" not in text

@@ -242,3 +242,258 @@ def test_bad_input_fails(tmp_path, capsys, text, complaint):
     assert code != 0 and not figures
     assert str(path) in err
     assert complaint in err
+
+
+# ==============================================================================
+# Bypass switching
+# ==============================================================================
+
+BYPASS_DB = -4.0
+BYPASS_SETTLED = INCIDENT * 10 ** (BYPASS_DB / 20)
+TARGETS = {"amplifier": SETTLED, "bypass": BYPASS_SETTLED, "sleep": 0.0}
+
+# The bench's sequence: bypass from 40 to 350 ns, a 15 ns step at 660 ns, byp high
+# 5 ns before en falls at 980 ns and low again during the 20 ns sleep.
+BENCH_EDGES = [(40e-9, "byp", 1), (350e-9, "byp", 0), (660e-9, "byp", 1),
+               (675e-9, "byp", 0), (975e-9, "byp", 1), (980e-9, "en", 0),
+               (990e-9, "byp", 0), (1000e-9, "en", 1)]
+BENCH_END = 1.3e-6
+
+# step first, then the long bypass stretch
+STEP_FIRST_EDGES = [(40e-9, "byp", 1), (55e-9, "byp", 0), (355e-9, "byp", 1),
+                    (665e-9, "byp", 0), (975e-9, "byp", 1), (980e-9, "en", 0),
+                    (990e-9, "byp", 0), (1000e-9, "en", 1)]
+
+
+def stretch_list(edges, end):
+    """Mode stretches (start, end, mode, cause) of an edge list from the amplifier."""
+    levels = {"en": 1, "byp": 0}
+    stretches, start, cause = [], 0.0, "start"
+    for moment, name, level in edges:
+        mode = "sleep" if not levels["en"] else "bypass" if levels["byp"] else "amplifier"
+        stretches.append((start, moment, mode, cause))
+        levels[name] = level
+        start, cause = moment, f"{name} {'rise' if level else 'fall'}"
+    mode = "sleep" if not levels["en"] else "bypass" if levels["byp"] else "amplifier"
+    stretches.append((start, end, mode, cause))
+    return stretches
+
+
+def envelope_track(stretches, taus, offsets_db):
+    """Envelope of each stretch: from where the last one ended towards the mode's target.
+
+    taus and offsets_db give the time constant and the target's offset of a stretch by
+    its cause ("byp rise", "byp fall", "en rise", "step"); a byp fall after a bypass
+    stretch shorter than the settle time is a "step".
+    """
+    pieces, amplitude, previous = [], SETTLED, None
+    for start, end, mode, cause in stretches:
+        kind = cause
+        if (cause == "byp fall" and previous[2] == "bypass"
+                and previous[1] - previous[0] < SETTLE):
+            kind = "step"
+        previous = (start, end, mode)
+        target = TARGETS[mode] * 10 ** (offsets_db.get(kind, 0.0) / 20)
+        tau = taus.get(kind, 1e-12) if mode != "sleep" else 1e-9
+        pieces.append((start, end, amplitude, target, tau, kind))
+        amplitude = target + (amplitude - target) * math.exp(-max(end - start, 0) / tau)
+    return pieces
+
+
+def piece_value(piece, moment):
+    start, _, initial, target, tau, _ = piece
+    return target + (initial - target) * math.exp(-(moment - start) / tau)
+
+
+def bypass_record(path, edges=BENCH_EDGES, end=BENCH_END, taus=None, offsets_db=None):
+    taus = {"byp rise": 50e-9, "byp fall": 80e-9, "step": 60e-9, "en rise": 40e-9,
+            **(taus or {})}
+    pieces = envelope_track(stretch_list(edges, end), taus, offsets_db or {})
+
+    generator = np.random.default_rng(17)
+    period = 1 / CARRIER
+    steps = generator.uniform(period / 30, period / 15, int(end / (period / 30)) + 2)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < end - period / 30], end)
+
+    amplitude = np.zeros_like(time)
+    for start, stop, initial, target, tau, _ in pieces:
+        inside = (time >= start) & (time <= stop)
+        amplitude[inside] = target + (initial - target) * np.exp(-(time[inside] - start) / tau)
+    enable, select = np.full_like(time, EN_HIGH), np.zeros_like(time)
+    for moment, name, level in edges:
+        change = EN_HIGH * ramp(time, moment) * (1 if level else -1)
+        if name == "en":
+            enable += change
+        else:
+            select += change
+
+    output = DC_ON + amplitude * np.cos(2 * np.pi * CARRIER * time + 0.7)
+    write_wrdata(path, {"time": time, "v(rfout)": output, "v(en)": enable,
+                        "v(byp)": select})
+    return path, pieces
+
+
+def settled_record(path, end=40e-9, scale=1.0, select_level=EN_HIGH):
+    # a ring of 2 ns at the start, which the lead leaves out
+    time = np.arange(0, end + 1e-13, 1 / CARRIER / 24)
+    amplitude = scale * BYPASS_SETTLED * (1 - 0.5 * np.exp(-time / 2e-9))
+    output = DC_ON + amplitude * np.cos(2 * np.pi * CARRIER * time + 0.3)
+    write_wrdata(path, {"time": time, "v(rfout)": output,
+                        "v(en)": np.full_like(time, EN_HIGH),
+                        "v(byp)": np.full_like(time, select_level)})
+    return path
+
+
+def worst_after_settle(pieces, kinds, mode_target):
+    # monotonic envelopes, so the worst of each stretch is at its first judged point
+    errors = [abs(20 * math.log10(piece_value(piece, piece[0] + SETTLE) / mode_target))
+              for piece in pieces if piece[5] in kinds and piece[1] - piece[0] > SETTLE]
+    return max(errors)
+
+
+def mean_gain(piece):
+    start, stop, initial, target, tau, _ = piece
+    first, last = start + SETTLE, stop - HALF_WINDOW
+    mean = target + (initial - target) * tau * (
+        math.exp(-(first - start) / tau) - math.exp(-(last - start) / tau)) / (last - first)
+    return 20 * math.log10(mean / INCIDENT)
+
+
+def run_bypass(capsys, path, settled, *options):
+    return run(capsys, path, "--bypass", settled, *options)
+
+
+def test_bypass_known_answer(tmp_path, capsys):
+    # tau 50 ns into bypass from 19 dB above is 0.45 dB high at 250 ns, tau 80 ns back
+    # is 0.35 dB low; the step settles 0.3 dB low and the wake 0.2 dB high.
+    offsets = {"step": -0.3, "en rise": 0.2}
+    path, pieces = bypass_record(tmp_path / "switch.txt", offsets_db=offsets)
+    settled = settled_record(tmp_path / "settled.txt")
+    code, figures, err = run_bypass(capsys, path, settled)
+    assert code == 0, err
+
+    to_bypass = worst_after_settle(pieces, ("byp rise",), BYPASS_SETTLED)
+    to_amp = worst_after_settle(pieces, ("byp fall", "step"), SETTLED)
+    assert to_bypass == pytest.approx(0.452, abs=0.005)
+    assert figures["to_bypass_err_db"] == pytest.approx(to_bypass, abs=0.005)
+    assert figures["to_amp_err_db"] == pytest.approx(to_amp, abs=0.005)
+    assert figures["switch_err_db"] == pytest.approx(max(to_bypass, to_amp), abs=0.005)
+    assert figures["amp_gain_db"] == pytest.approx(GAIN_DB, abs=0.005)
+    assert figures["byp_gain_db"] == pytest.approx(BYPASS_DB, abs=0.005)
+
+    step = next(piece for piece in pieces if piece[5] == "step")
+    sleep = next(piece for piece in pieces if piece[5] == "en rise")
+    assert figures["step_gain_db"] == pytest.approx(mean_gain(step), abs=0.005)
+    assert figures["step_err_db"] == pytest.approx(mean_gain(step) - GAIN_DB, abs=0.005)
+    assert figures["step_err_db"] < -0.25
+    assert figures["sleep_gain_db"] == pytest.approx(mean_gain(sleep), abs=0.005)
+    assert figures["sleep_err_db"] == pytest.approx(0.2, abs=0.01)
+
+    # the 15 ns step and the 5 ns bypass before the sleep are too short to judge
+    assert err.count("not judged") == 2
+
+
+@pytest.mark.parametrize("edges", [BENCH_EDGES, STEP_FIRST_EDGES],
+                         ids=["long switch first", "step first"])
+@pytest.mark.parametrize("slow", ["byp rise", "byp fall"])
+def test_slow_direction_is_named(tmp_path, capsys, edges, slow):
+    # tau 120 ns misses by 1.6 dB either way at 250 ns; the other direction settles fast
+    taus = {"byp rise": 5e-9, "byp fall": 5e-9, "step": 5e-9, slow: 120e-9}
+    path, pieces = bypass_record(tmp_path / "switch.txt", edges=edges, taus=taus)
+    settled = settled_record(tmp_path / "settled.txt")
+    code, figures, err = run_bypass(capsys, path, settled)
+    assert code == 0, err
+    slow_name, fast_name = (("to_bypass_err_db", "to_amp_err_db") if slow == "byp rise"
+                            else ("to_amp_err_db", "to_bypass_err_db"))
+    mode_target = BYPASS_SETTLED if slow == "byp rise" else SETTLED
+    expected = worst_after_settle(pieces, (slow,), mode_target)
+    assert expected > 1.0
+    assert figures[slow_name] == pytest.approx(expected, abs=0.01)
+    assert figures[fast_name] < 0.01
+    assert figures["switch_err_db"] == figures[slow_name]
+
+
+def test_bypass_reference_is_its_own_record(tmp_path, capsys):
+    # A settled record 1 dB low shifts the to-bypass error and byp_gain_db by 1 dB.
+    taus = {"byp rise": 5e-9, "byp fall": 5e-9, "step": 5e-9}
+    path, _ = bypass_record(tmp_path / "switch.txt", taus=taus)
+    low = settled_record(tmp_path / "low.txt", scale=10 ** (-1 / 20))
+    code, figures, err = run_bypass(capsys, path, low)
+    assert code == 0, err
+    assert figures["byp_gain_db"] == pytest.approx(BYPASS_DB - 1, abs=0.005)
+    assert figures["to_bypass_err_db"] == pytest.approx(1.0, abs=0.005)
+    assert figures["to_amp_err_db"] < 0.01
+
+
+def test_bypass_command_line_reads_signoff_dir(tmp_path):
+    bypass_record(tmp_path / "byp_switch.txt")
+    settled_record(tmp_path / "byp_settled.txt")
+    result = subprocess.run([sys.executable, "-m", "gomin.envelope", "byp_switch.txt",
+                             "--carrier", "2.44e9", "--incident", "3.162e-3",
+                             "--bypass", "byp_settled.txt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["switch_err_db", "to_bypass_err_db", "to_amp_err_db", "amp_gain_db",
+                     "byp_gain_db", "step_gain_db", "step_err_db", "sleep_gain_db",
+                     "sleep_err_db"]
+
+
+# ==============================================================================
+# Bypass switching, bad input
+# ==============================================================================
+
+def test_bypass_settled_record_not_in_bypass_fails(tmp_path, capsys):
+    path, _ = bypass_record(tmp_path / "switch.txt")
+    settled = settled_record(tmp_path / "settled.txt", select_level=0.0)
+    code, figures, err = run_bypass(capsys, path, settled)
+    assert code != 0 and not figures
+    assert str(settled) in err and "does not hold en and byp high" in err
+
+
+@pytest.mark.parametrize("first_edge, complaint", [
+    (-1e-9, "record starts in bypass, not in the amplifier"),
+    (5e-9, "settled window of the amplifier before 5.0 ns"),
+], ids=["byp high at the start", "byp rising before the lead"])
+def test_bypass_record_without_amplifier_start_fails(tmp_path, capsys, first_edge,
+                                                      complaint):
+    edges = [(first_edge, "byp", 1)] + BENCH_EDGES[1:]
+    path, _ = bypass_record(tmp_path / "switch.txt", edges=edges)
+    code, figures, err = run_bypass(capsys, path, settled_record(tmp_path / "settled.txt"))
+    assert code != 0 and not figures
+    assert str(path) in err and complaint in err
+
+
+@pytest.mark.parametrize("edges, end, complaint", [
+    (BENCH_EDGES[:2], 500e-9, "no change from bypass to amplifier lasts past settle"),
+    (BENCH_EDGES[:1], 250e-9, "no change from amplifier to bypass lasts past settle"),
+    (BENCH_EDGES[:2] + BENCH_EDGES[4:], BENCH_END, "no settled amplifier after a byp step"),
+    (BENCH_EDGES[:4], 1.0e-6, "no settled amplifier after en rises"),
+], ids=["no return", "cut short", "no step", "no sleep"])
+def test_bypass_short_record_fails(tmp_path, capsys, edges, end, complaint):
+    path, _ = bypass_record(tmp_path / "switch.txt", edges=edges, end=end)
+    code, figures, err = run_bypass(capsys, path, settled_record(tmp_path / "settled.txt"))
+    assert code != 0 and not figures
+    assert str(path) in err and complaint in err
+
+
+@pytest.mark.parametrize("which", ["switch", "settled"])
+def test_bypass_garbled_record_fails(tmp_path, capsys, which):
+    path, _ = bypass_record(tmp_path / "switch.txt")
+    settled = settled_record(tmp_path / "settled.txt")
+    garbled = path if which == "switch" else settled
+    lines = garbled.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    code, figures, err = run_bypass(capsys, path, settled)
+    assert code != 0 and not figures
+    assert str(garbled) in err and "line 301" in err and "not a number" in err
+
+
+def test_bypass_record_without_byp_fails(tmp_path, capsys):
+    path = wake_record(tmp_path / "wake.txt", [30e-9, 30e-9, 30e-9, 30e-9])
+    code, figures, err = run_bypass(capsys, path, settled_record(tmp_path / "settled.txt"))
+    assert code != 0 and not figures
+    assert str(path) in err and "no column 'v(byp)'" in err

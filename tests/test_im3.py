@@ -206,3 +206,82 @@ def test_command_line_missing(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 1
     assert "twotone.txt" in result.stderr and "cannot be read" in result.stderr
+
+
+# ==============================================================================
+# One-tone mode
+# ==============================================================================
+
+COMPRESSION = ["comp_db", "small_gain_db", "strong_gain_db", "weak_dbm", "strong_dbm"]
+
+
+def cubic_gain_db(cubic, dbm):
+    incident = emf(dbm) / 2
+    return 20 * math.log10(GAIN + 0.75 * cubic * incident ** 2)
+
+
+@pytest.mark.parametrize("strong_dbm", [-20.0, -5.0])
+def test_one_tone_command_line(tmp_path, strong_dbm):
+    # the cubic takes 0.5 dB off at strong_dbm; twice as strong would take about 1 dB
+    strong = emf(strong_dbm) / 2
+    cubic = -4 / 3 * GAIN * (1 - 10 ** (-0.5 / 20)) / strong ** 2
+    record(tmp_path / "tone40.txt", -40, cubic=cubic)
+    record(tmp_path / "tone20.txt", strong_dbm, cubic=cubic)
+    result = run_post(tmp_path, "--one-tone")
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert list(figures) == COMPRESSION
+    expected = cubic_gain_db(cubic, -40) - cubic_gain_db(cubic, strong_dbm)
+    assert expected == pytest.approx(0.5, abs=0.01)
+    assert figures["comp_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["small_gain_db"] == pytest.approx(cubic_gain_db(cubic, -40), abs=0.01)
+    assert figures["strong_dbm"] == pytest.approx(strong_dbm, abs=0.01)
+
+
+def test_one_tone_matches_the_whole_bench(tmp_path):
+    cubic = -4 / 3 * GAIN / 0.08 ** 2
+    record(tmp_path / "tone40.txt", -40, cubic=cubic)
+    record(tmp_path / "tone20.txt", -20, cubic=cubic)
+    record(tmp_path / "twotone.txt", -35, -35, cubic=cubic)
+    whole = printed_figures(run_post(tmp_path).stdout)
+    alone = printed_figures(run_post(tmp_path, "--one-tone").stdout)
+    assert alone == {name: whole[name] for name in COMPRESSION}
+    assert "iip3_dbm" in whole
+
+
+def test_one_tone_swapped_records(tmp_path):
+    record(tmp_path / "tone40.txt", -40)
+    record(tmp_path / "tone20.txt", -5)
+    result = run_post(tmp_path, "--one-tone", "--weak", "tone20.txt", "--strong", "tone40.txt")
+    assert result.returncode == 1
+    assert "records swapped" in result.stderr
+
+
+@pytest.mark.parametrize("broken, complaint", [
+    ("tone40.txt", "cannot be read"),
+    ("tone20.txt", "not a number"),
+    ("tone40.txt", "shorter than the 25 ns window"),
+], ids=["missing weak", "garbled strong", "short weak"])
+def test_one_tone_bad_record(tmp_path, broken, complaint):
+    record(tmp_path / "tone40.txt", -40)
+    record(tmp_path / "tone20.txt", -5)
+    path = tmp_path / broken
+    if complaint == "cannot be read":
+        path.unlink()
+    elif complaint == "not a number":
+        lines = path.read_text().splitlines()
+        lines[200] = lines[200].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        record(path, -40, start=130e-9)
+    result = run_post(tmp_path, "--one-tone")
+    assert result.returncode == 1 and not result.stdout
+    assert broken in result.stderr and complaint in result.stderr
+
+
+def test_one_tone_refuses_second_pair(tmp_path):
+    record(tmp_path / "tone40.txt", -40)
+    record(tmp_path / "tone20.txt", -20)
+    result = run_post(tmp_path, "--one-tone", "--second-pair", "second.txt")
+    assert result.returncode == 2
+    assert "--second-pair" in result.stderr

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -189,3 +190,184 @@ def test_deck_without_the_macro_include_fails(tmp_path):
     corner = modelbench.Corner(tmp_path, tmp_path / "header.spice", netlist, 27.0)
     with pytest.raises(ModelError, match="include"):
         modelbench.transistor_deck(corner, "tests/cases/attenuator_noise.sp")
+
+
+# ==============================================================================
+# Bypass block and the stage off
+# ==============================================================================
+
+BAND = np.linspace(1e9, 4e9, 151)
+CLOSED = {"r": 148.0, "c": 2.5e-12, "g_gin": 5e-5, "c_gin": 20e-15, "g_drn": 6.8e-3,
+          "c_drn": 65e-15}
+OPEN = {"r": 0.0, "c": 0.05e-15, "g_gin": 1e-7, "c_gin": 7.3e-15, "g_drn": 5e-5,
+        "c_drn": 36e-15}
+
+
+def pi_table(elements, frequency=BAND, series_henry=0.0):
+    """byp.sp columns of a pi written out by hand, with an optional coil in the path."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    if elements["r"] > 0 or series_henry > 0:
+        path = 1 / (elements["r"] + 1j * omega * series_henry
+                    + 1 / (1j * omega * elements["c"]))
+    else:
+        path = 1j * omega * elements["c"]
+    gin = elements["g_gin"] + 1j * omega * elements["c_gin"]
+    drn = elements["g_drn"] + 1j * omega * elements["c_drn"]
+    table = {"frequency": np.asarray(frequency, dtype=float)}
+    for name, value in (("y11", gin + path), ("y21", -path), ("y12", -path),
+                        ("y22", drn + path)):
+        table[f"{name}_re"], table[f"{name}_im"] = value.real, value.imag
+    return table
+
+
+# gate, source and drain branches of a stage that is off, and its Cb to gin
+OFF_G = {"gate": 4.5e-4, "src": 2.8e-5, "drn": 1.6e-3, "gs": 4e-6, "gd": -1.8e-6,
+         "sd": -1.2e-6}
+OFF_C = {"gate": 0.24e-12, "src": 0.15e-12, "drn": 0.85e-12, "gs": 0.43e-12,
+         "gd": 8e-15, "sd": 4.7e-15}
+
+
+def off_values(gm=0.0):
+    """Stage-off prints of the stage bench, from a network of the branches above.
+
+    gm, drain current per gate volt, breaks the reciprocity of a stage left on.
+    """
+    ports = ("gate", "src", "drn")
+    pairs = {("gate", "src"): "gs", ("gate", "drn"): "gd", ("src", "drn"): "sd"}
+    matrix = np.zeros((3, 3), dtype=complex)
+    for index, port in enumerate(ports):
+        matrix[index, index] += OFF_G[port] + 1j * OMEGA * OFF_C[port]
+    for (a, b), name in pairs.items():
+        branch = OFF_G[name] + 1j * OMEGA * OFF_C[name]
+        i, j = ports.index(a), ports.index(b)
+        matrix[i, i] += branch
+        matrix[j, j] += branch
+        matrix[i, j] -= branch
+        matrix[j, i] -= branch
+    matrix[2, 0] += gm
+    series = 1j * OMEGA * CB
+    matrix[0, 0] += series
+    values = {}
+    _put(values, "gin_gate", -series)
+    for column, driven in enumerate(ports):
+        for row, port in enumerate(ports):
+            _put(values, f"off_{driven}_{port}", matrix[row, column])
+    return values
+
+
+# Known answers
+
+def test_bypass_fit_returns_the_known_pi_of_each_state():
+    bypass = model.fit_bypass(pi_table(CLOSED), pi_table(OPEN))
+    for name, value in CLOSED.items():
+        assert getattr(bypass.closed, name) == pytest.approx(value, rel=1e-9), name
+    for name, value in OPEN.items():
+        assert getattr(bypass.open, name) == pytest.approx(value, rel=1e-9, abs=1e-30), name
+    assert bypass.misfit < 1e-9
+
+
+def test_bypass_fit_is_taken_at_2_44_ghz_and_held_over_the_band():
+    # a 0.2 nH coil in the path is a small reactance against 148 ohm, so the
+    # pi still fits, and at 2.44 GHz the series capacitance takes the coil in
+    table = pi_table(CLOSED, series_henry=0.2e-9)
+    bypass = model.fit_bypass(table, pi_table(OPEN))
+    reactance = 1 / (OMEGA * CLOSED["c"]) - OMEGA * 0.2e-9
+    assert bypass.closed.c == pytest.approx(1 / (OMEGA * reactance), rel=1e-9)
+    assert bypass.closed.r == pytest.approx(CLOSED["r"], rel=1e-9)
+    assert 1e-4 < bypass.misfit < model.BYPASS_MISFIT
+
+
+def test_bypass_parameters_are_those_of_the_verilog_a():
+    bypass = model.fit_bypass(pi_table(CLOSED), pi_table(OPEN))
+    values = model.bypass_parameters(bypass, model.fit_off_stage(off_values()))
+    source = (ROOT / "model" / "gomin.va").read_text()
+    for name in values:
+        assert re.search(rf"parameter\s+real\s+{name}\b", source), name
+    assert values["rbp"] == pytest.approx(CLOSED["r"])
+    assert values["cbdo"] == pytest.approx(OPEN["c_drn"])
+
+
+def test_off_stage_fit_returns_its_branches():
+    off = model.fit_off_stage(off_values())
+    for name in OFF_G:
+        assert off.g[name] == pytest.approx(OFF_G[name], rel=1e-9), name
+        assert off.c[name] == pytest.approx(OFF_C[name], rel=1e-9), name
+    assert off.asymmetry < 1e-12
+
+
+def test_model_card_writes_the_mode_as_an_integer():
+    card = model.model_card("gomin_fit_byp", {"rbp": 148.0, "byp": 1})
+    assert card == ".model gomin_fit_byp gomin rbp=1.48000000e+02 byp=1\n"
+
+
+def test_bypass_deck_is_the_gain_run_of_the_sp_bench_in_bypass():
+    deck = modelbench.bypass_deck((ROOT / "benches" / "sp.sp").read_text())
+    assert re.search(r"^\.param bypass=1$", deck, re.MULTILINE)
+    assert "bypass=0" not in deck
+    assert "meas ac gain_db" in deck and "meas ac s11_db" in deck
+    assert "wrdata zparams.txt" not in deck and "iport1[acmag] = 1" not in deck
+    assert deck.rstrip().endswith(".endc\n.end")
+
+
+# Limits of the fit
+
+def test_bypass_path_that_is_inductive_fails():
+    with pytest.raises(ModelError, match="closed: path impedance .* not a resistance"):
+        model.fit_bypass(pi_table(CLOSED, series_henry=3e-9), pi_table(OPEN))
+
+
+def test_bypass_path_that_leaves_its_pi_over_the_band_fails():
+    # 4 nH beside 1 pF still leaves the path capacitive at 2.44 GHz, but not
+    # from 2 to 3 GHz
+    closed = pi_table(dict(CLOSED, c=1e-12), series_henry=4e-9)
+    with pytest.raises(ModelError, match="does not fit its pi over the band"):
+        model.fit_bypass(closed, pi_table(OPEN))
+
+
+def test_bypass_table_without_the_model_band_fails():
+    low = np.append(np.linspace(1e9, 1.9e9, 31), 2.44e9)
+    with pytest.raises(ModelError, match="fewer than 3 points"):
+        model.fit_bypass(pi_table(CLOSED, frequency=low), pi_table(OPEN, frequency=low))
+
+
+def test_bypass_shunt_with_negative_capacitance_fails():
+    with pytest.raises(ModelError, match="open: admittance .* at drn"):
+        model.fit_bypass(pi_table(CLOSED), pi_table(dict(OPEN, c_drn=-36e-15)))
+
+
+def test_bypass_table_without_2_44_ghz_fails():
+    with pytest.raises(ModelError, match="open: no point at 2.44e\\+09 Hz"):
+        model.fit_bypass(pi_table(CLOSED), pi_table(OPEN, np.linspace(1e9, 4e9, 150)))
+
+
+def test_stage_left_on_in_bypass_fails():
+    with pytest.raises(ModelError, match="not reciprocal"):
+        model.fit_off_stage(off_values(gm=0.04))
+
+
+# Missing or garbled input
+
+def test_garbled_bypass_table_fails_naming_its_line():
+    with pytest.raises(ModelError, match=r"model_byp_garbled\.txt: line 5, column 7 "
+                                         r"\(y21_im\).*not a number"):
+        modelbench.read_table(CASES / "model_byp_garbled.txt", model.BYPASS_COLUMNS)
+
+
+def test_missing_bypass_table_fails(tmp_path):
+    with pytest.raises(ModelError, match=r"byp_on\.txt: cannot be read"):
+        modelbench.read_table(tmp_path / "byp_on.txt", model.BYPASS_COLUMNS)
+
+
+def test_stage_log_without_its_off_runs_fails():
+    with pytest.raises(ModelError, match="off_gate_gate_re"):
+        model.read_printed(CASES / "model_stage_short.log", model.OFF_STAGE_NAMES)
+
+
+def test_sp_bench_without_its_bypass_parameter_fails():
+    with pytest.raises(ModelError, match="expected one '.param bypass=0', found 0"):
+        modelbench.bypass_deck("* sp\n.control\n* Z matrix with\n.endc\n.end\n")
+
+
+def test_sp_bench_without_its_z_matrix_section_fails():
+    with pytest.raises(ModelError, match="Z matrix with"):
+        modelbench.bypass_deck("* sp\n.param bypass=0\n.control\n.endc\n.end\n")

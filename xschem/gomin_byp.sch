@@ -19,7 +19,7 @@ reason="series switch, channel at gin's 0 V; 10 um, near 60 ohm on and 20 fF at 
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=gin}
-C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=bon}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=gsw}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=b}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=Rs w=4e-6 l=1.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1
@@ -45,7 +45,7 @@ reason="drn shunt switch, channel at vdd, 20 ohm on; drain on drn, so its 40 fF 
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 220 70 0 0 {name=l11 lab=d}
-C {lab_pin.sym} 180 100 0 0 {name=l12 lab=bon_n}
+C {lab_pin.sym} 180 100 0 0 {name=l12 lab=gsh}
 C {lab_pin.sym} 220 130 0 0 {name=l13 lab=drn}
 C {lab_pin.sym} 220 100 0 0 {name=l14 lab=vdd}
 C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=Rsh w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1
@@ -54,3 +54,15 @@ format="* @reason
 @spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
 C {lab_pin.sym} 400 70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 400 130 0 0 {name=l16 lab=d}
+C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=Rgsw w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1
+reason="20 kohm gate feed, the gate follows the channel at RF, so drn's swing on b cannot turn the open switch on"
+format="* @reason
+@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
+C {lab_pin.sym} 600 -130 0 0 {name=l17 lab=bon}
+C {lab_pin.sym} 600 -70 0 0 {name=l18 lab=gsw}
+C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=Rgsh w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1
+reason="20 kohm gate feed, so drn's peaks above vdd cannot turn the open shunt on; 1.2 ns with its gate"
+format="* @reason
+@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
+C {lab_pin.sym} 600 70 0 0 {name=l19 lab=bon_n}
+C {lab_pin.sym} 600 130 0 0 {name=l20 lab=gsh}

@@ -1,9 +1,10 @@
 * gomin_core stage, tank and coil for the model fit
 * ==============================================================================
-* stage.sp    Stage admittances, transconductance, tank and drain noise
+* stage.sp    Stage admittances, transconductance, tank and drain noise, on and off
 * ==============================================================================
 .include ../../spice/gomin.spice
 .param vdd=1.2
+.csparam vdd_dc={vdd}
 
 * supply and reference; gomin_wake drives the cascode gate
 Vdd    vdd    0      {vdd}
@@ -168,5 +169,47 @@ let drain_stop = v(vdd) + 0.8
 dc vdrn 0.3 $&drain_stop 0.01
 let stage_current = i(vsrc)
 wrdata stage_drain.txt v(drn) stage_current
+
+* Stage off, as in bypass: byp high takes the stage enable low and pulls the
+* gate toward vss, while casc, the sink and the reference stay on. Each of
+* gate, source and drain is driven in turn, the others held.
+alter @vbyp[dc] = $&vdd_dc
+op
+let off_gate_dc = v(gate)
+let off_drain_dc = v(drn)
+let off_drain_ua = -i(vdrn)*1e6
+print off_gate_dc off_drain_dc off_drain_ua
+alter @vgate[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+let off_gate_gate_re = real(-i(vgate))
+let off_gate_gate_im = imag(-i(vgate))
+let off_gate_src_re = real(-i(vsrc))
+let off_gate_src_im = imag(-i(vsrc))
+let off_gate_drn_re = real(-i(vdrn))
+let off_gate_drn_im = imag(-i(vdrn))
+print off_gate_gate_re off_gate_gate_im off_gate_src_re off_gate_src_im
+print off_gate_drn_re off_gate_drn_im
+alter @vgate[acmag] = 0
+alter @vsrc[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+let off_src_gate_re = real(-i(vgate))
+let off_src_gate_im = imag(-i(vgate))
+let off_src_src_re = real(-i(vsrc))
+let off_src_src_im = imag(-i(vsrc))
+let off_src_drn_re = real(-i(vdrn))
+let off_src_drn_im = imag(-i(vdrn))
+print off_src_gate_re off_src_gate_im off_src_src_re off_src_src_im
+print off_src_drn_re off_src_drn_im
+alter @vsrc[acmag] = 0
+alter @vdrn[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+let off_drn_gate_re = real(-i(vgate))
+let off_drn_gate_im = imag(-i(vgate))
+let off_drn_src_re = real(-i(vsrc))
+let off_drn_src_im = imag(-i(vsrc))
+let off_drn_drn_re = real(-i(vdrn))
+let off_drn_drn_im = imag(-i(vdrn))
+print off_drn_gate_re off_drn_gate_im off_drn_src_re off_drn_src_im
+print off_drn_drn_re off_drn_drn_im
 .endc
 .end

@@ -3,9 +3,10 @@
 * ac.sp    Model gain, S11 and noise into 200 fF
 * ==============================================================================
 .include gomin_fit.spice
+.param vdd=1.2
 
 * supply, 50 ohm port and the mixer load
-Vdd    vdd    0      1.2
+Vdd    vdd    0      {vdd}
 Vsrc   src    0      dc 0 ac 1
 Rsrc   src    rfin   50 noisy=0
 Cload  rfout  0      200f

@@ -3,10 +3,11 @@
 * im3.sp    Model output for the linearity figures of the im3 bench
 * ==============================================================================
 .include gomin_fit.spice
+.param vdd=1.2
 .include tone.spice
 
 * supply, two tones in series through the 50 ohm port, mixer load
-Vdd    vdd    0      1.2
+Vdd    vdd    0      {vdd}
 Vtone1 tone   0      dc 0 sin(0 {emf1} 2.44e9)
 Vtone2 src    tone   dc 0 sin(0 {emf2} 2.45e9)
 Rsrc   src    rfin   50
