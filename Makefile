@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records noise-contributions datasheet-table linearity clean
+.PHONY: all netlist gds layout-figure test signoff ic-sweep crossings figures model model-records noise-contributions datasheet-table linearity bypass clean
 
 all: netlist gds model
 
@@ -76,7 +76,8 @@ signoff: all
 ic-sweep:
 	$(PYTHON) -m gomin.icsweep --out build/icsweep --record runs/ic_sweep.md --figure doc/figures/f_vs_ic.png
 
-# Block benches at the corner crossings, once before the corners are closed
+# Block benches, the wake faults and the bypass runs at the corner crossings,
+# once before the corners are closed
 crossings: all
 	$(PYTHON) -m gomin.crossings --out build/crossings --record runs/crossings.md
 
@@ -127,6 +128,49 @@ linearity: all
 	$(PYTHON) -m gomin.linearity --runs build/linearity/corners --second build/linearity/second \
 	    --model build/linearity/model --run "the runs started $$(cat build/linearity/started.txt)" \
 	    --table doc/linearity.rst --record runs/linearity.md
+
+# ------------------------------------------------------------------------------
+# Bypass gain step
+# ------------------------------------------------------------------------------
+
+# Each bypass row's bench with byp high at the row's corners, then sp at tt with
+# byp low for the curves. The runs follow one another, each on BYPASS_JOBS
+# cores. A missing deck skips its run and fails the target, so no table is
+# written without it.
+#
+# signoff sim ends with 1 when any row of a bench is outside its limit, and in
+# bypass the amplifier rows of the same benches always are. So only a higher
+# code stops the target here, and gomin.bypass then fails unless every bypass
+# row has a value at each of its corners, which a run fault leaves out.
+BYPASS_JOBS ?= 4
+BYPASS_RUNS := sp noise tone power pd im3 byp_switch amplifier
+
+bypass_bench_sp         := sp --at bypass=1
+bypass_bench_noise      := noise --at bypass=1
+bypass_bench_tone       := tone --at bypass=1 --at strong_dbm=-5
+bypass_bench_power      := power --corner tt --at bypass=1
+bypass_bench_pd         := pd --corner ff_hot --at bypass=1
+bypass_bench_im3        := im3 --corner tt --at bypass=1 --at pair_dbm=-20
+bypass_bench_byp_switch := byp_switch
+bypass_bench_amplifier  := sp --corner tt
+
+bypass: all
+	rm -rf build/bypass && mkdir -p build/bypass
+	date -u '+%Y-%m-%d %H:%M' > build/bypass/started.txt
+	@status=0; \
+	$(foreach run,$(BYPASS_RUNS),deck=benches/$(word 1,$(bypass_bench_$(run))).sp; \
+	if [ ! -f $$deck ]; then \
+	    echo "bypass: $$deck is missing, the $(run) run is skipped" >&2; status=1; \
+	else \
+	    echo "signoff sim signoff/gomin.toml $(bypass_bench_$(run))"; \
+	    signoff sim signoff/gomin.toml $(bypass_bench_$(run)) --samples 0 \
+	        -j $(BYPASS_JOBS) --out build/bypass/$(run) > build/bypass/$(run).log 2>&1; \
+	    code=$$?; [ $$code -le 1 ] || { cat build/bypass/$(run).log; status=1; }; \
+	fi;) \
+	exit $$status
+	$(PYTHON) -m gomin.bypass --runs build/bypass --config signoff/gomin.toml \
+	    --started "$$(cat build/bypass/started.txt)" --table doc/bypass.rst \
+	    --record runs/bypass.md --figure doc/figures/bypass_sweep.png
 
 # ------------------------------------------------------------------------------
 # Datasheet figures

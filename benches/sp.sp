@@ -71,5 +71,9 @@ let s11_wide = db(2*v(rfin)-1)
 meas ac s11_null_hz min_at s11_wide from=2.0e9 to=3.0e9
 let s11_null_ghz = s11_null_hz/1e9
 print s11_null_ghz
+
+* match and gain over the same sweep, for the datasheet curves
+let gain_wide = db(v(rfout)/0.5)
+wrdata sweep.txt s11_wide gain_wide
 .endc
 .end

@@ -242,9 +242,10 @@ of the review's own ran a two-tone and a one-tone case on the transistors and
 the gate network with and without the extraction. The plan beyond the
 specification (large signals, the bypass gain step, the rest of the macro
 drawn) was then read by hand against the netlists, the noise record and the
-sign-off command's help. Findings 21 to 24 concern the bypass gain step and
-the drawing of the wake, buffer and bypass blocks, which follow this work, so
-no run covers them yet.
+sign-off command's help. Findings 21 to 23 concern the bypass gain step,
+whose rows now cover them in the runs of ``make bypass`` started 2026-12-25 at
+01:21 UTC (``runs/bypass.md``). Finding 24 concerns the drawing of the wake,
+buffer and bypass blocks, which follows this work, so no run covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -262,22 +263,24 @@ no run covers them yet.
      - serious
      - Only the stage's own devices turn off in bypass. The footer and the
        replica cascode follow en alone.
-     - Not built yet. The bypass gain step is later work, whose byp_gain and
-       byp_switch rows are to cover it.
+     - Rows ``byp_power`` at tt, and ``byp_switch`` and ``byp_gain`` at
+       every corner, in the runs of ``make bypass`` started 2026-12-25 at
+       01:21 UTC. ``byp_switch`` reads the envelope after byp falls back to
+       the amplifier as well as after it rises.
    * - 22
      - The buffer's noise stays at drn while the gain ahead of it falls, so
        a bypass NF of 12 dB could not be met even with a noiseless path.
      - serious
      - Bypass gain window of -6 to -2 dB and a bypass NF row of 18 dB.
-     - Not built yet. The bypass gain step's byp_nf row is to cover it.
+     - Row ``byp_nf`` at every corner, in the same runs.
    * - 23
      - A bypass switch biased away from the rails has too little gate drive
        at ss_cold and 1.08 V.
      - serious
      - An NMOS switch with its channel at gin's 0 V and its gate at vdd, and
        at most about 0.3 pF added at gin.
-     - Not built yet. The bypass gain step's byp_comp and byp_s11 rows are
-       to cover it.
+     - Rows ``byp_comp`` (one tone at -5 dBm against one at -40 dBm) and
+       ``byp_s11`` at every corner, in the same runs.
    * - 24
      - Drawing a block disarms the circuit faults that patch only its
        schematic or a wire load that it loses.

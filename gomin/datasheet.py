@@ -82,7 +82,7 @@ def source_text(row, netlists):
     if netlists <= {"extracted"}:
         return "extracted core"
     if netlists <= {"extracted", "schematic", "configured"}:
-        return "extracted core, wake and buffer schematic"
+        return "extracted core, wake, buffer and bypass schematic"
     raise TableError(f"row {row['name']}: unknown netlist {', '.join(sorted(netlists))}")
 
 
@@ -96,7 +96,9 @@ def table_rows(rows, values):
         found = values.get(row["name"])
         if not found:
             raise TableError(f"row {row['name']} has no value in the run")
-        by_place = {where: value for where, value, _ in found}
+        # a row run at set conditions is placed by its corner alone
+        by_place = {(where.split()[0] if row.get("at") else where): value
+                    for where, value, _ in found}
         numbers = [value for _, value, _ in found]
         if row.get("samples"):
             cells = [f"{len(numbers)} samples" if place == "tt" else "" for place in CORNERS]
@@ -158,6 +160,15 @@ MODEL_FIGURES = (
     ("go_ms", "Follower output conductance", "mS"),
     ("co_ff", "Follower output capacitance", "fF"),
     ("stage_misfit_pct", "Worst misfit of the stage fit", "%"),
+    ("byp_gain_db", "Model bypass gain", "dB"),
+    ("transistor_byp_gain_db", "Transistor bypass gain, same corner", "dB"),
+    ("byp_gain_error_db", "Bypass gain error", "dB"),
+    ("byp_path_ohm", "Bypass path resistance, closed", "ohm"),
+    ("byp_path_pf", "Bypass path capacitance, closed", "pF"),
+    ("byp_drn_shunt_ohm", "Bypass drn shunt, closed", "ohm"),
+    ("byp_off_gin_ff", "Open bypass block at gin", "fF"),
+    ("byp_off_drn_ff", "Open bypass block at drn", "fF"),
+    ("byp_misfit_pct", "Worst misfit of the bypass fit", "%"),
     ("core_rv_ohm", "Rv of the stage, noise tool", "ohm"),
     ("core_fmin_db", "Fmin of the stage, noise tool", "dB"),
 )

@@ -1,9 +1,6 @@
 // ==============================================================================
 // gomin.va    GOMIN model with its large-signal limits and its bypass mode
 // ==============================================================================
-// byp = 0 is the amplifier: the stage and the tank as fitted with the stage
-// on, and the bypass block open. byp = 1 is the bypass: the bypass block
-// closed, and the stage off, as its gate, source and drain admittances.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -14,7 +11,7 @@ module gomin(rfin, rfout, vdd, vss);
     electrical gin, gate, channel, src, stack, drn;
     electrical lg_mid, ls_mid, ld_mid, bp_mid;
 
-    // mode: 0 amplifier, 1 bypass
+    // mode: 0 amplifier, 1 bypass with the stage off and the path closed
     parameter integer byp = 0 from [0:1];
 
     // coils, L with the series loss of its Q

@@ -78,3 +78,17 @@ def test_model_table_without_a_parameter_fails(tmp_path):
     write_model_runs(tmp_path, drop="gamma")
     with pytest.raises(TableError, match="gamma"):
         datasheet.model_table(tmp_path, "a run")
+
+
+def test_row_at_set_conditions_lands_in_its_corners(tmp_path):
+    rows = tmp_path / "rows.toml"
+    rows.write_text('[[spec]]\nname = "byp_gain"\nfigure = "sp.gain_db"\nat = {bypass = 1}\n'
+                    'min = -6\nmax = -2\nunit = "dB"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "byp_gain,ss_hot bypass=1,-3.76,dB,schematic\n"
+                      "byp_gain,tt bypass=1,-3.78,dB,schematic\n")
+    line = datasheet.table_rows(datasheet.read_rows([rows]), datasheet.read_values(values))[0]
+    assert line[2:7] == ["-3.78", "-3.76", "", "", ""]
+    assert line[7:9] == ["-3.78", "-3.76"]
+    assert line[9] == "extracted core, wake, buffer and bypass schematic"

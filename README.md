@@ -8,8 +8,10 @@ of its own at a high current density, so that little of its capacitance loads
 the output and a -20 dBm tone loses under 1 dB at every corner. A replica sets the
 stage's bias from a 100 uA reference current. At each rising enable a one-shot
 closes fast-charge switches across the bias filter, so the stage reaches full
-gain well inside 250 ns and the radio can sleep between packets. The macro runs
-from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C).
+gain well inside 250 ns and the radio can sleep between packets. For strong
+packets the byp pin selects a bypass gain step, in which the stage is off and a
+switched path carries the matched input to the buffer at about -4 dB. The macro
+runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C).
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). GOMIN has no logic
 block: the one-shot and its gates are transistor-level parts of the wake
@@ -17,13 +19,14 @@ block, so there is no logic bench and no OpenROAD flow.
 
 ## 1. Block diagram
 
-The macro holds four analog leaf blocks and three lumped coils (Lg, Ls and Ld,
+The macro holds five analog leaf blocks and three lumped coils (Lg, Ls and Ld,
 Q 15 at 2.44 GHz). The stage and the bias mirror form the drawn core
-gomin_core (`layout/gomin_core.tcl`), and the coils stay outside it.
+gomin_core (`layout/gomin_core.tcl`), and the coils stay outside it. The ports
+are, in order, rfin, rfout, en, byp, iref, vdd and vss.
 
 ```
  vdd ─────────────────────────┬──────────────────────────────┐
-                              Ld 5 nH                         │
+                              Ld 4.7 nH                       │
  rfin ── Lg 5.4 nH ── gin ────┤                               │
         ╔═ gomin_core (drawn) ═══════════╗                    │
         ║     ┌───────────────┴──────┐   ║ drn  ┌───────────┐ │
@@ -35,60 +38,86 @@ gomin_core (`layout/gomin_core.tcl`), and the coils stay outside it.
         ╚════════╪═════════╪═════╪═══════╝         │     │    │
              Ls 1.45 nH    │     │                 │     │    │
  en ───────────────► gomin_wake: one-shot, fast-charge switches, casc driver,
-                                 vbn switch, power-down pulls
+ byp ──────────────►             vbn switch, stage enable, power-down pulls
+                                 │ bon, bon_n
+              gin ──────► gomin_byp: series switch, Rs, DC block, drn shunt ───► drn
 ```
 
 ## 2. Results
 
 The table below gives the worst figure of each row of the specification over
 the corners that the row names, from the run of `signoff run
-signoff/gomin.toml` started on 2026-12-24 at 22:22 UTC, which ended in
+signoff/gomin.toml` started on 2026-12-25 at 01:50 UTC, which ended in
 `SIGNOFF OPEN` with every failed row on the pending list. In that run the
-core is the extraction of its layout (capacitance only) and the wake and
-buffer blocks are their schematics with estimated wire loads, so every
-transistor figure below comes from the extracted core. The datasheet gives
-every corner of every row.
+core is the extraction of its layout (capacitance only) and the wake, buffer
+and bypass blocks are their schematics with estimated wire loads, so every
+transistor figure below comes from the extracted core. byp is low in every
+row of the specification. The datasheet gives every corner of every row.
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
-| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 20.79 dB | ss_hot | extracted core |
-| Noise figure at 2.44 GHz | at most 4 dB | 2.30 dB | ss_hot | extracted core |
-| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -19.66 dB | ff_hot | extracted core |
+| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 20.88 dB | ss_hot | extracted core |
+| Noise figure at 2.44 GHz | at most 4 dB | 2.31 dB | ss_hot | extracted core |
+| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -18.26 dB | ff_hot | extracted core |
 | Active supply power | at most 10 mW | 6.72 mW | tt | extracted core |
-| Power-down current, reference off | at most 1 uA | 0.643 uA | ff_hot | extracted core |
-| Envelope error from 250 ns after enable | at most 1 dB | 0.019 dB | ss_hot | extracted core |
-| Least Rollett K, 0.1 to 10 GHz | at least 1 | 21.4 | ff_hot | extracted core |
-| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 20.43 dB (22.19 dB at tt) | ss_hot | extracted core |
-| Model gain against the transistors' | at most 0.5 dB | 0.27 dB | ss_cold | model against extracted core |
-| Gain under mismatch, 20 samples | at least 12 dB | 22.13 dB | tt sample 8 | extracted core |
-| Input reflection under mismatch | at most -8 dB | -23.09 dB | tt sample 8 | extracted core |
-| Noise figure under mismatch | at most 4 dB | 1.88 dB | tt sample 8 | extracted core |
-| Active power under mismatch | at most 10 mW | 7.71 mW | tt sample 10 | extracted core |
-| IIP3, stretch | at least -10 dBm | -6.22 dBm | tt | model |
-| Noise figure at tt, stretch | at most 3 dB | 1.82 dB | tt | extracted core |
-| Core noise figure (signoff/gomin_core.toml, run started 22:51 UTC) | at most 4 dB | 1.85 dB | ss_hot | extracted core |
+| Power-down current, reference off | at most 1 uA | 0.670 uA | ff_hot | extracted core |
+| Envelope error from 250 ns after enable | at most 1 dB | 0.017 dB | tt | extracted core |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 20.1 | ff_hot | extracted core |
+| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 20.56 dB (21.97 dB at tt) | ss_hot | extracted core |
+| Model gain against the transistors' | at most 0.5 dB | 0.25 dB | ss_cold | model against extracted core |
+| Gain under mismatch, 20 samples | at least 12 dB | 21.85 dB | tt sample 8 | extracted core |
+| Input reflection under mismatch | at most -8 dB | -19.97 dB | tt sample 8 | extracted core |
+| Noise figure under mismatch | at most 4 dB | 1.90 dB | tt sample 8 | extracted core |
+| Active power under mismatch | at most 10 mW | 7.58 mW | tt sample 1 | extracted core |
+| IIP3, stretch | at least -10 dBm | -5.91 dBm | tt | model |
+| Noise figure at tt, stretch | at most 3 dB | 1.83 dB | tt | extracted core |
+| Core noise figure (signoff/gomin_core.toml, run started 2026-12-24 22:51 UTC) | at most 4 dB | 1.85 dB | ss_hot | extracted core |
 
 The project's own rows in the same run hold the bias settling within 2 mV
-(worst 0.26 mV), the fast-charge switches' R_on C under 3 ns (worst 2.24 ns at
-ss_cold), their charge injection within 1 mV (worst 0.70 mV at ff_cold), the
-pulse within 60 to 150 ns (77.9 to 118.3 ns) and the model's own gain at
-12 dB or more (worst 21.47 dB at ss_hot). The replica mirror misses its 5%
+(worst 0.26 mV), the fast-charge switches' R_on C under 3 ns (worst 2.23 ns at
+ss_cold), their charge injection within 1 mV (worst 0.69 mV at ff_cold), the
+pulse within 60 to 150 ns (78.0 to 118.4 ns) and the model's own gain at
+12 dB or more (worst 21.11 dB at ss_hot). The replica mirror misses its 5%
 rows (-11.9% at ss_cold, +23.6% at ff_hot, -8.4% to +12.0% under mismatch)
-and is listed in `signoff/pending` after three recorded attempts. The three
-planted faults (the rfout pull in power-down, and the buffer's wiring
-capacitor entered as 10 pF, once against the gain row and once against the
-model's own gain) were each caught in the same run.
+and is listed in `signoff/pending` after three recorded attempts. The four
+planted faults (the rfout pull in power-down, the buffer's wiring capacitor
+entered as 10 pF, once against the gain row and once against the model's own
+gain, and the bypass series switch fed from the wrong phase of byp, against
+byp_gain) were each caught in the same run.
 
 The linearity rows of the project's own in the same run are given below.
 The im3 bench drives the whole macro with two tones of -35 dBm at 2.44 and
-2.45 GHz and with one tone at -40 and at -20 dBm (section 6 of the datasheet
-gives every corner).
+2.45 GHz at tt, and the tone bench with one tone at -40 and at -20 dBm at
+every corner (section 6 of the datasheet gives every corner).
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
-| iip3_tran, IIP3 from two tones | at least -10 dBm | -6.20 dBm | tt | extracted core |
-| comp_20, gain lost at -20 dBm against -40 dBm | at most 1 dB | 0.87 dB | ss_cold | extracted core |
-| model_iip3, model IIP3 against the transistors' | at most 2 dB | 0.02 dB | tt | model against extracted core |
+| iip3_tran, IIP3 from two tones | at least -10 dBm | -6.02 dBm | tt | extracted core |
+| comp_20, gain lost at -20 dBm against -40 dBm | at most 1 dB | 0.88 dB | ss_cold | extracted core |
+| model_iip3, model IIP3 against the transistors' | at most 2 dB | 0.11 dB | tt | model against extracted core |
+
+The bypass rows are given below, from the runs of `make bypass` started on
+2026-12-25 at 01:21 UTC (`runs/bypass.md`), on the same circuit as the sign-off run
+above. Each row's bench runs with byp high, except byp_switch, whose bench
+switches byp both ways. The core is its extraction, and the wake, buffer and
+bypass blocks are schematics. Section 7 of the datasheet gives every corner.
+
+| Row | Limit | Least | Greatest | Run |
+|-----|-------|-------|----------|-----|
+| byp_gain, bypass gain at 2.44 GHz | -6 to -2 dB | -4.43 dB (ff_hot) | -3.50 dB (ss_cold) | sp bypass=1, every corner |
+| byp_s11, highest S11 in bypass, 2.40 to 2.48 GHz | at most -8 dB | -26.17 dB (ff_cold) | -14.08 dB (ss_hot) | sp bypass=1, every corner |
+| byp_k, least Rollett K in bypass | at least 1 | 60.6 (ss_cold) | 68.5 (ff_hot) | sp bypass=1, every corner |
+| byp_nf, NF in bypass at 2.44 GHz | at most 18 dB | 12.09 dB (ff_cold) | 14.69 dB (ss_hot) | noise bypass=1, every corner |
+| byp_comp, gain lost at -5 dBm against -40 dBm | -1 to 1 dB | -0.18 dB (tt) | 0.51 dB (ff_hot) | tone bypass=1 strong_dbm=-5, every corner |
+| byp_iip3, IIP3 in bypass from two tones of -20 dBm | at least 5 dBm | 14.25 dBm | 14.25 dBm | im3 bypass=1 pair_dbm=-20, tt |
+| byp_power, supply power in bypass | at most 4 mW | 2.90 mW | 2.90 mW | power bypass=1, tt |
+| pd_byp, power-down current with byp high | at most 1 uA | 0.675 uA | 0.675 uA | pd bypass=1, ff_hot |
+| byp_switch, envelope error from 250 ns after byp changes | at most 1 dB | 0.013 dB (ff_hot) | 0.017 dB (tt) | byp_switch, every corner |
+
+The model's bypass row, model_byp_gain, is run by the model bench in sign-off
+and is not part of `make bypass`. In the sign-off run above it reads at most
+0.05 dB (ss_cold) against its 0.5 dB, and every bypass row reads as in the
+table.
 
 The drawn core below is 16,363 um2 with 281 fF of extracted wiring, and
 `signoff run signoff/gomin_core.toml` (started 22:51 UTC) ended in
@@ -139,7 +168,9 @@ Longer records are make targets that write to `runs/` and `doc/figures/`:
 two-tone level and the model's IIP3 at tt, for the datasheet's linearity
 table), `make noise-contributions` (the .noise listing by block at
 tt and ss_hot), `make figures` (the datasheet's curves), `make crossings`,
-`make ic-sweep` and, after a whole sign-off run, `make datasheet-table
+`make ic-sweep`, `make bypass` (the bypass rows with byp high at their corners
+and sp at tt with byp low, for the datasheet's bypass table and curves) and,
+after a whole sign-off run, `make datasheet-table
 RUN="..."` (the datasheet's electrical and model tables).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
@@ -158,11 +189,11 @@ The sources are laid out as the table below shows.
 
 | Path | Contents |
 |------|----------|
-| `xschem/` | Leaf schematics and symbols: gomin_lna, gomin_bias, gomin_wake, gomin_buf |
+| `xschem/` | Leaf schematics and symbols: gomin_lna, gomin_bias, gomin_wake, gomin_buf, gomin_byp |
 | `spice/` | `gomin.spice` (includes), `gomin_macro.spice` (top level with its routes), `gomin_core.spice` (drawn core) and `gomin_coil.spice` (Q-15 coil), hand-written |
 | `model/` | `gomin.va`, the Verilog-A model for OpenVAF |
 | `layout/` | `gomin_core.tcl` (Magic script of the core), `extblock.py` (adds the EXTBlock layer that Magic leaves out) and `picture.py` (layout figure) |
-| `benches/` | Row benches (sp, noise, power, pd, wake, im3), block benches in `benches/blocks/` and the model's own decks in `benches/model/` |
+| `benches/` | Row benches (sp, noise, power, pd, wake, im3, tone, byp_switch), block benches in `benches/blocks/` and the model's own decks in `benches/model/` |
 | `gomin/` | Noise tool, IC sweep, post scripts (the linearity one is `im3.py`), the model fit and bench (`model.py`, `modelbench.py`) and the record and datasheet scripts |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | Configurations of the macro and the drawn core, the locked limits copies and the pending list |
