@@ -114,7 +114,7 @@ noise-contributions: all
 linearity: all
 	rm -rf build/linearity && mkdir -p build/linearity
 	date -u '+%Y-%m-%d %H:%M UTC' > build/linearity/started.txt
-	signoff sim signoff/gomin.toml im3 sp --samples 0 -j 5 --out build/linearity/corners \
+	signoff sim signoff/gomin.toml im3 sp --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 5 --out build/linearity/corners \
 	    > build/linearity/corners.log 2>&1 & corners=$$!; \
 	signoff sim signoff/gomin.toml im3 --corner tt --samples 0 -j 1 --at pair_dbm=-40 \
 	    --out build/linearity/second > build/linearity/second.log 2>&1 & second=$$!; \

@@ -414,12 +414,14 @@ figure carries the bench, the corners and the end time of its runs.
 
 S11 and gain from 2.0 to 3.0 GHz at the five corners, with the 50 ohm source
 and the 200 fF load, are drawn by ``make figures`` from the ``sp`` bench
-(runs ended 2026-12-24 at 21:51 UTC). The input match is centred on
-2.44 GHz at tt. The tank's peak sits near 2.35 GHz at tt and 2.28 GHz at
-ss_cold, below the band, because the 96 um follower adds its input
-capacitance to the drain. It was not retuned, because a centred tank would
-raise the gain at ss_cold by up to 2 dB (read from this figure) and with it
-the output swing that sets the compression there.
+(runs ended 2026-12-25 at 02:31 UTC), with byp low. The input match is
+centred on 2.44 GHz at tt. The tank's peak sits near 2.40 GHz at tt and
+2.31 GHz at ss_cold, at or below the band, because the 96 um follower adds
+its input capacitance to the drain. Ld was lowered from 5 to 4.7 nH only to
+take back the 40 fF that the open bypass block adds to drn (failure note 32).
+The tank was not centred further, because a centred tank would raise the
+gain at ss_cold by up to 2 dB and with it the output swing that sets the
+compression there.
 
 .. image:: figures/s11_gain.png
 
@@ -430,8 +432,8 @@ same make run.
 
 The wake envelope at ss_cold, for four rising edges of en after different
 sleep times, comes from the ``wake`` bench in the same make run. The gain
-enters the 1 dB band 117 ns after enable, when the fast-charge pulse ends,
-and the settled gain is 21.44 dB (runs ended 2026-12-24 at 22:03 UTC).
+enters the 1 dB band 118 ns after enable, when the fast-charge pulse ends,
+and the settled gain is 21.57 dB (runs ended 2026-12-25 at 02:38 UTC).
 
 .. image:: figures/wake_ss_cold.png
 

@@ -405,3 +405,15 @@ and the model's decks take their supply from vdd. At ss_hot model_gain reads
 0.25 dB and model_byp_gain 0.18 dB.
 ``signoff sim signoff/gomin.toml model --corner ss_hot``, started
 2026-12-25 at 00:53 UTC.
+
+36. Bypass pi out of fit after the gate feeds
+---------------------------------------------
+
+After the 20 kohm gate feeds, the model bench stopped at every corner: the
+open bypass block's pi, taken at 2.44 GHz, missed its Y parameters by 6.2%
+at 1 GHz against a 5% bound. Each open switch's gate now floats above a pole
+near 0.5 GHz, so the block's admittance is no single pi down to 1 GHz. The
+pi is now held to the block from 2.0 to 3.0 GHz, the band of the model's own
+runs, where it misses by 2.2%. ``signoff sim signoff/gomin.toml model`` at
+every corner, started 2026-12-25 at 01:15 UTC, reads model_byp_gain at most
+0.05 dB and model_gain at most 0.25 dB.
