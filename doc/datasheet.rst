@@ -438,12 +438,13 @@ and the settled gain is 21.57 dB (runs ended 2026-12-25 at 02:38 UTC).
 .. image:: figures/wake_ss_cold.png
 
 The gain against input level at tt, for the model and the transistors, is
-drawn by ``make model-records`` (started on 2026-12-24 at 21:34 UTC, recorded
+drawn by ``make model-records`` (started on 2026-12-25 at 02:41 UTC, recorded
 in ``runs/model_linearity.md``) from one tone at 2.44 GHz, with the im3
-bench's one-tone case at a 5 ps step. The input 1 dB compression point is
--18.2 dBm for the model and -18.6 dBm for the transistors. Above -20 dBm the
-model holds more gain than the transistors, 0.5 dB more at -15 dBm and
-2.6 dB more at 0 dBm.
+bench's one-tone case, with byp low. The input 1 dB compression point is
+-17.9 dBm for the model and -18.5 dBm for the transistors. Above -20 dBm the
+model holds more gain than the transistors, 0.6 dB more at -15 dBm and
+2.9 dB more at 0 dBm. Inputs above the compression point are received in
+bypass (section 7).
 
 .. image:: figures/gain_vs_level.png
 

@@ -44,9 +44,11 @@ def corner_figures(runs, corner):
 
 def second_level(runs, first_pair):
     """Rise of the products from a second two-tone level at tt."""
-    # signoff names a run with a set level after the corner and the level
+    # signoff names a run with a set level after the corner and the level, and
+    # the bypass row's run beside it after its bypass setting
     bench = os.path.join(runs, "spec", "im3")
-    found = sorted(name for name in os.listdir(bench) if name.startswith("tt")) \
+    found = sorted(name for name in os.listdir(bench)
+                   if name.startswith("tt") and "bypass" not in name) \
         if os.path.isdir(bench) else []
     if len(found) != 1:
         raise TableError(f"{bench}: expected one run at tt, found {len(found)}")
@@ -101,7 +103,7 @@ def record(figures, model, second, run):
              f"`make linearity` ran the im3 and sp benches at every corner, the model "
              f"bench at tt, and the im3 bench at tt with two tones of {level:.1f} dBm, "
              f"in {run}. Every figure comes from the extracted core with "
-             f"the wake and buffer blocks as schematics.", "",
+             f"the wake, buffer and bypass blocks as schematics, with byp low.", "",
              "| Corner | IIP3 (dBm) | comp_db (dB) | small_gain_db (dB) | sp gain_db (dB) "
              "| Difference (dB) |",
              "|---|---|---|---|---|---|"]

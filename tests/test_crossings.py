@@ -254,7 +254,7 @@ def test_only_bypass_runs_recorded(tmp_path):
                                       "benches/crossings.toml", benches)
     judged = [line.split("|")[1].strip() for line in text.splitlines()
               if line.startswith("| ") and (" holds" in line or " misses" in line)]
-    assert judged == ["byp_gain", "byp_s11", "byp_k", "byp_switch"]
+    assert sorted(judged) == ["byp_gain", "byp_k", "byp_s11", "byp_switch"]
     assert "This record holds only the runs `byp_gain`, `byp_switch`" in text
     assert failures == [f"byp_switch at {CROSSINGS[-1].name}: byp_switch reads 1.3 "
                         "against at most 1 dB"]

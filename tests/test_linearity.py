@@ -84,3 +84,27 @@ def test_second_level_too_close(tmp_path, capsys):
     model_run(tmp_path / "model")
     assert linearity.main(arguments(tmp_path)) == 1
     assert "too close" in capsys.readouterr().err
+
+
+def second_run(root, name, pair_dbm, cubic):
+    folder = root / "spec" / "im3" / name
+    folder.mkdir(parents=True)
+    record(folder / "twotone.txt", pair_dbm, pair_dbm, cubic=cubic)
+
+
+def test_second_level_leaves_the_bypass_run_out(tmp_path):
+    corner_runs(tmp_path / "corners")
+    second_run(tmp_path / "second", "tt_bypass_1_pair_dbm_-40.0", -30.0, -10.0)
+    second_run(tmp_path / "second", "tt_pair_dbm_-40.0", -40.0, CUBICS["tt"])
+    _, first_pair = linearity.corner_figures(tmp_path / "corners", "tt")
+    level, iip3, slope = linearity.second_level(tmp_path / "second", first_pair)
+    assert level == pytest.approx(-40.0, abs=0.05)
+    assert iip3 == pytest.approx(cubic_iip3_dbm(CUBICS["tt"]), abs=0.2)
+    assert slope == pytest.approx(3.0, abs=0.1)
+
+
+def test_two_amplifier_runs_at_the_second_level_fail(tmp_path):
+    second_run(tmp_path / "second", "tt_pair_dbm_-40.0", -40.0, CUBICS["tt"])
+    second_run(tmp_path / "second", "tt_pair_dbm_-45.0", -45.0, CUBICS["tt"])
+    with pytest.raises(linearity.TableError, match="expected one run at tt, found 2"):
+        linearity.second_level(tmp_path / "second", None)
