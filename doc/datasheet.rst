@@ -238,14 +238,15 @@ off under a -5 dBm tone. gomin_byp then closes a 10 um NMOS switch whose
 channel sits at gin's 0 V and whose gate is at vdd, and which feeds drn
 through Rs (85 ohm) and a 2.4 pF DC block, and a PMOS switch places the
 95 ohm Rsh across the tank. gin then presents about 200 ohm to Lg, and drn
-sits near 75 ohm. Both switches take their gates through 20 kohm, so that the
+sees about 105 ohm. Both switches take their gates through 20 kohm, so that the
 swing on drn cannot turn an open switch on. Only the stage's own devices
 follow byp, so the buffer with its footer and sink and the replica cascode
 stay biased while en is high.
 The fast-charge pulse fires at each rise of the stage enable, so a return
-from bypass settles as a wake does. With byp low, the open series switch adds
-about 20 fF at gin and the open shunt switch about 40 fF at drn. Ld is 4.7 nH
-to keep the tank tuned with that load.
+from bypass settles as a wake does. With byp low, the open block adds under
+10 fF at gin and about 26 fF at drn (bypass block bench, model bench of the
+sign-off run of 01:50 UTC). Ld is 4.7 nH to keep the tank tuned with that
+load.
 
 The modes are set by en and byp as the table below shows.
 
@@ -418,7 +419,7 @@ and the 200 fF load, are drawn by ``make figures`` from the ``sp`` bench
 centred on 2.44 GHz at tt. The tank's peak sits near 2.40 GHz at tt and
 2.31 GHz at ss_cold, at or below the band, because the 96 um follower adds
 its input capacitance to the drain. Ld was lowered from 5 to 4.7 nH only to
-take back the 40 fF that the open bypass block adds to drn (failure note 32).
+take back the capacitance that the open bypass block adds to drn (failure note 32).
 The tank was not centred further, because a centred tank would raise the
 gain at ss_cold by up to 2 dB and with it the output swing that sets the
 compression there.

@@ -425,7 +425,7 @@ def _pi_state(matrix, omega, closed, name):
                              f"not a resistance in series with a capacitance")
         r, c = impedance.real, -1 / (omega * impedance.imag)
     else:
-        # the open switch leaves a capacitance of a few attofarads at most,
+        # the open switch leaves a capacitance of about 2 fF across it,
         # whose loss is below any reading, so the path is that capacitance
         r, c = 0.0, max(path.imag / omega, 0.0)
     return PathState(r, c, gin.real, gin.imag / omega, drn.real, drn.imag / omega)

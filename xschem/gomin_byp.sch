@@ -15,7 +15,7 @@ C {ipin.sym} -400 -180 0 0 {name=p4 lab=bon_n}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=Msw l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="series switch, channel at gin's 0 V; 10 um, near 60 ohm on and 20 fF at gin off"
+reason="series switch, channel at gin's 0 V; 10 um, near 60 ohm on and under 10 fF at gin off"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=gin}
@@ -41,7 +41,7 @@ format="* @reason
 C {lab_pin.sym} 0 70 0 0 {name=l9 lab=b}
 C {lab_pin.sym} 0 130 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=Mps l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-reason="drn shunt switch, channel at vdd, 20 ohm on; drain on drn, so its 40 fF off is loss-free"
+reason="drn shunt switch, channel at vdd, near 50 ohm on; drain on drn, so its 26 fF off is loss-free"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 220 70 0 0 {name=l11 lab=d}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 180 100 0 0 {name=l12 lab=gsh}
 C {lab_pin.sym} 220 130 0 0 {name=l13 lab=drn}
 C {lab_pin.sym} 220 100 0 0 {name=l14 lab=vdd}
 C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=Rsh w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1
-reason="95 ohm, drn near 75 ohm in bypass with the tank, gain near -4 dB"
+reason="95 ohm with heads, drn near 105 ohm in bypass with the switch and the tank, gain near -4 dB"
 format="* @reason
 @spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
 C {lab_pin.sym} 400 70 0 0 {name=l15 lab=vdd}
