@@ -377,8 +377,9 @@ and the supply current reached 5.2 mA on the peaks. The gate pull (10 kohm)
 held M1's gate at 0.11 V against the 11 uA that the mirror sends through Rf
 and Rb, and the 0.27 V of input swing that Cb couples to the gate turned M1
 on. Rpg is now 2.1 kohm, so the gate sits near 45 mV, and the prototype lost
-0.01 dB. ``signoff sim signoff/gomin.toml tone`` at every corner, started
-2026-12-25 at 00:57 UTC, reads -0.18 to +0.51 dB for byp_comp.
+0.01 dB (scratch runs of a prototype deck of the path near 00:30 UTC).
+``signoff sim signoff/gomin.toml tone`` at every corner, started 2026-12-25
+at 00:57 UTC, reads -0.18 to +0.51 dB for byp_comp.
 
 34. Open bypass switches turned on by the amplifier's swing
 -----------------------------------------------------------
@@ -390,7 +391,8 @@ block carries that swing to the series switch's far side, which went to
 1.69 V against the open shunt PMOS's gate at vdd. Both gates are now fed
 through 20 kohm, so they follow the channel at 2.44 GHz. A probe deck of
 both tones read 0.38 dB with the feeds, 0.49 dB with the series switch's far
-side held at vdd instead, and 0.54 dB without either.
+side held at vdd instead, and 0.54 dB without either (scratch runs of
+2026-12-25 near 00:55 UTC).
 ``signoff sim signoff/gomin.toml tone --at bypass=0 --at strong_dbm=-20`` at
 every corner, started 01:09 UTC, reads 0.26 to 0.88 dB (ss_cold).
 
@@ -417,3 +419,15 @@ pi is now held to the block from 2.0 to 3.0 GHz, the band of the model's own
 runs, where it misses by 2.2%. ``signoff sim signoff/gomin.toml model`` at
 every corner, started 2026-12-25 at 01:15 UTC, reads model_byp_gain at most
 0.05 dB and model_gain at most 0.25 dB.
+
+37. make linearity after comp_20 moved to the tone bench
+--------------------------------------------------------
+
+Once comp_20 read the tone bench, ``make linearity`` stopped with ``no run
+of im3 at ss_hot``, because ``signoff sim`` runs a bench only at the corners
+of the rows that read it, and im3 was left with rows at tt alone. With the
+corners named on its command line it stopped again at the second two-tone
+level, which found two runs at tt, the amplifier's and byp_iip3's. The target
+now names its five corners, and gomin.linearity leaves a run whose name
+carries bypass out of the second level. ``make linearity``, runs started
+2026-12-25 at 02:41 UTC (``runs/linearity.md``).
