@@ -34,18 +34,24 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Layout
 # ------------------------------------------------------------------------------
 
-gds: build/gds/gomin_core.gds
+LAYOUTS := gomin_core gomin_wake gomin_buf gomin_byp
+GDS     := $(LAYOUTS:%=build/gds/%.gds)
 
-# Magic runs in a fresh folder, because a stale generated cell on disk would be
-# loaded in place of a new one
-build/gds/gomin_core.gds: layout/gomin_core.tcl layout/extblock.py
-	rm -rf build/layout && mkdir -p build/layout build/gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/gomin_core.tcl) > magic.log 2>&1
-	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/gomin_core.gds
-	mv build/layout/gomin_core.gds $@
+# Blocks that hold rppd resistors, whose GDS needs EXTBlock added
+RPPD_LAYOUTS := gomin_core gomin_wake gomin_byp
 
-layout-figure: build/gds/gomin_core.gds
-	$(KLAYOUT_PYTHON) layout/picture.py $< doc/figures/gomin_core.png
+gds: $(GDS)
+
+# Magic runs in a fresh folder of its own, because a stale generated cell on
+# disk would be loaded in place of a new one
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*.tcl) > magic.log 2>&1
+	$(if $(filter $*,$(RPPD_LAYOUTS)),$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*/$*.gds)
+	mv build/layout/$*/$*.gds $@
+
+layout-figure: $(GDS)
+	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$cell.gds doc/figures/$$cell.png || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Model
@@ -66,8 +72,24 @@ build/model/gomin.osdi: model/gomin.va
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells' configurations are short, so they run beside the macro's
+# and their logs are printed after it.
+LEAF_CONFIGS := $(filter-out signoff/gomin.toml,$(CONFIGS))
+
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	for config in $(LEAF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; \
+	signoff run signoff/gomin.toml || status=1; \
+	wait; \
+	for config in $(LEAF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Long records
@@ -89,7 +111,7 @@ MODEL_JOBS ?= 4
 model-records: all
 	rm -rf build/model_records
 	date -u '+%Y-%m-%d %H:%M' > build/model_records.started
-	signoff sim signoff/gomin.toml model --samples 0 -j $(MODEL_JOBS) --out build/model_records \
+	signoff sim signoff/gomin.toml model model_im3 --samples 0 -j $(MODEL_JOBS) --out build/model_records \
 	    > build/model_records.log 2>&1 || { cat build/model_records.log; exit 1; }
 	$(PYTHON) -m gomin.modelrecords --runs build/model_records --jobs $(MODEL_JOBS) \
 	    --linearity runs/model_linearity.md --sweep runs/model_sweep.md \

@@ -4,6 +4,10 @@
 * ==============================================================================
 .include ../spice/gomin.spice
 .param vdd=1.2
+
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
 .csparam supply={vdd}
 
 * byp and en edges

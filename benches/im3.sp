@@ -5,6 +5,10 @@
 .include ../spice/gomin.spice
 .param vdd=1.2
 
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
+
 * available power of each run in dBm, and the EMF amplitude that gives it
 .param weak_dbm=-40 strong_dbm=-20 pair_dbm=-35
 .csparam weak_level={weak_dbm}

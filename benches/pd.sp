@@ -5,6 +5,10 @@
 .include ../spice/gomin.spice
 .param vdd=1.2
 
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
+
 * supply, enable low, reference off
 Vdd    vdd    0      {vdd}
 Ven    enp    0      0

@@ -5,6 +5,10 @@
 .include ../spice/gomin.spice
 .param vdd=1.2
 
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
+
 * Z matrix points a decade. K dips sharply near the input resonance, and 20
 * a decade read its least value up to 18% high. Doubling 160 to 320 moves it
 * under 0.4%.
@@ -42,6 +46,14 @@ let gain = db(v(rfout)/0.5)
 let s11 = db(2*v(rfin)-1)
 meas ac gain_db find gain at=2.44e9
 meas ac s11_db max s11 from=2.40e9 to=2.48e9
+
+* the gain's three parts: incident wave to gin, gin to drn, drn to rfout
+let gin_step = db(v(xdut.gin)/0.5)
+let path = db(v(xdut.drn)/v(xdut.gin))
+let follower = db(v(rfout)/v(xdut.drn))
+meas ac gin_step_db find gin_step at=2.44e9
+meas ac path_db find path at=2.44e9
+meas ac follower_db find follower at=2.44e9
 
 * Z matrix with the port source silent
 alter @vsrc[acmag] = 0

@@ -5,8 +5,14 @@
 .include ../spice/gomin.spice
 .param vdd=1.2
 
-* enable and reference, rises at 0.2, 0.503, 0.823 and 1.323 us
-.param t1=200n t2=500n t3=503n t4=803n t5=823n t6=1123n t7=1323n edge=100p
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
+
+* enable and reference, rises at 30, 333, 653 ns and 1.153 us. The run starts
+* at the power-down operating point, so the first rise comes early, and it
+* ends 1.01 us after the last, the least last interval that the post takes.
+.param t1=30n t2=330n t3=333n t4=633n t5=653n t6=953n t7=1153n edge=100p
 
 * Interface faults for the crossing runs, both off by default. iref_delay holds
 * each rise of iref back behind en. vdd_ramp starts vdd at 0 V on the first
@@ -37,7 +43,7 @@ Xdut   rfin   rfout  en     byp    iref   vdd    0      gomin
 .control
 set num_threads=1
 save v(rfout) v(en)
-tran 10p 2.4u 0 20p
+tran 10p 2.165u 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(rfout) v(en)

@@ -184,7 +184,9 @@ the design and the run that covers it.
        wiring capacitor as 10 pF instead of 10 fF, a prefix slip.
      - Fault entry ``buf_wiring_cap_gain`` in ``signoff/gomin.toml``, caught
        by the gain row at all five corners (-2.53 to 2.94 dB against 12 dB,
-       ``signoff run --only faults`` started 2026-12-24 at 15:28 UTC).
+       ``signoff run --only faults`` started 2026-12-24 at 15:28 UTC). Once
+       the buffer was drawn, the entries ``buf_cvbn_on_in_gain`` and
+       ``buf_cvbn_on_in_model`` took its place (row 24).
    * - 15
      - A fault entry that expects ``model_gain`` to fail can never be caught,
        because a refitted model tracks the transistors.
@@ -245,7 +247,7 @@ drawn) was then read by hand against the netlists, the noise record and the
 sign-off command's help. Findings 21 to 23 concern the bypass gain step,
 whose rows now cover them in the runs of ``make bypass`` started 2026-12-25 at
 01:21 UTC (``runs/bypass.md``). Finding 24 concerns the drawing of the wake,
-buffer and bypass blocks, which follows this work, so no run covers it yet.
+buffer and bypass blocks, whose re-planted faults now cover it.
 
 .. list-table::
    :header-rows: 1
@@ -287,8 +289,13 @@ buffer and bypass blocks, which follows this work, so no run covers it yet.
      - serious
      - Each such fault is planted again in the schematic and the layout
        script together, with a build that redraws the GDS.
-     - Not built yet. The wake, buffer and bypass blocks are drawn in later
-       work, whose fault entries are to cover it.
+     - The fault entries ``wake_rfout_hold_to_vss`` (rfout hold drawn as an
+       NMOS to vss, fails ``pd_current``), ``buf_cvbn_on_in_gain`` and
+       ``buf_cvbn_on_in_model`` (Cvbn wired to the follower's gate, fails
+       ``gain`` and ``model_own_gain``) and ``byp_switch_gate_phase`` (series
+       switch fed from bon_n, fails ``byp_gain``), each a patch of the
+       block's schematic and layout script built by ``make netlist gds``,
+       caught in the sign-off run started 2026-12-25 at 12:19 UTC.
    * - 25
      - Gear integration damps a 2.44 GHz tone, so a linearity bench with no
        step cap reads a smaller swing and too high an IIP3.
@@ -345,7 +352,7 @@ the linearity work. Each was worked through the same cases as the plan
      - A 128 um footer switch under the sink, its gate on casc, which adds the
        casc port to gomin_buf.
      - The ``pd`` row at ff_hot and the planted fault
-       ``tests/faults/pd_rfout_to_vss.patch``.
+       ``tests/faults/wake_rfout_hold_to_vss.patch``.
    * - P2
      - The output reaches the sink gates through their Cgd, and the iref net
        holds them only through the replica's 1/gm, so the follower gain falls

@@ -431,3 +431,160 @@ level, which found two runs at tt, the amplifier's and byp_iip3's. The target
 now names its five corners, and gomin.linearity leaves a run whose name
 carries bypass out of the second level. ``make linearity``, runs started
 2026-12-25 at 02:41 UTC (``runs/linearity.md``).
+
+38. Right dummy of the core never drawn
+---------------------------------------
+
+Magic's log of the core layout read ``Can't place a cell on an exact copy of
+itself``, and the core had a dummy at its west end only. The drawing
+procedure generated every device at the origin before moving it, and the
+west dummy, identical to the east one, already sat there. Devices are now
+generated at their own place, so both dummies are drawn. lvs drops shorted
+dummies, which is why no check had seen it. ``signoff run
+signoff/gomin_core.toml`` started 2026-12-25 at 09:37 UTC passes, with
+nf_core 1.18 to 1.85 dB and 281 fF of wiring as before.
+
+39. Sparse solver stalled by the extracted leaves
+-------------------------------------------------
+
+With every leaf extracted, the first whole sign-off run (started 2026-12-25
+at 09:56 UTC, stopped at 10:37) took 960 to 1060 s for each corner of the
+``wake`` bench against about 560 s on the schematics, 150 to 180 s for the
+``sp`` bench at the cold corners against a few seconds, and over 20 minutes
+for ``byp_switch`` and the bypass ``tone`` runs. Magic extracts each finger
+and each stripe of a long resistor as a device of its own (the wake block's
+pull resistors are 62 stripes in series), and at every operating point
+ngspice reported a singular matrix at a node between two stripes and fell
+back to gmin stepping. The sparse solver then spent 32 s on the operating
+point of ``sp`` at ff_cold, where KLU took 0.26 s, and 233 s on the first
+12 ns of the bypass ``tone`` deck at ss_cold, where KLU took 27 s for the
+same 2001 time points. Every deck without .noise, which KLU breaks, now
+selects KLU. The figures did not move: ``sp`` at ff_cold read the same gain,
+S11 and null to seven digits, and the ``wake`` bench at tt read the same
+wake_err_db (0.0207 dB) and tran_gain_db (21.06 dB) with v(rfout) within
+13 uV, in 751 s against 1413 s (``signoff sim signoff/gomin.toml wake
+--corner tt`` with and without KLU, both started 2026-12-25 at 09:35 UTC).
+
+40. EXTBlock spacing between the wake block's pull resistors
+------------------------------------------------------------
+
+drc failed EXTB.b between the pull resistors drawn at the generator's
+0.98 um pitch, because the EXTBlock step grows each body by 0.18 um and left
+0.12 um between stripes. The stripes are now at a 1.2 um pitch.
+``signoff run signoff/gomin_wake.toml --only drc,lvs`` near 07:15 UTC was
+clean.
+
+41. M1's gate loaded by the fast-charge switches' wiring
+--------------------------------------------------------
+
+The first wake layout put 60 fF of wiring on M1's gate, 43 fF of it to
+vfilt inside the alternating strips of the Rb switch, which moved S11's null
+to 2.475 GHz and took 0.19 dB of gain at tt (sp run near 08:45 UTC). The
+wide switches' odd strips now stay on Metal1 and meet on a bar under the
+row, and the gate bus keeps 1 um from its neighbours, which leaves 35 fF.
+With every leaf extracted, ``signoff sim signoff/gomin.toml sp --corner tt``
+started 2026-12-25 at 09:52 UTC puts the null at 2.445 GHz.
+
+42. Buffer sink current cut by a split bias unit
+------------------------------------------------
+
+The first buffer layout drew Mbn, the 8 um unit on vbn, as two 4 um fingers,
+and the sink current fell from 2.60 to 2.25 mA at tt, with the block gain at
+ss_hot at -2.38 dB against its -2.5 dB limit (buf_block run started 07:05
+UTC). The narrower fingers shift Mbn's threshold away from the replica's
+8 um units. Mbn is drawn as one 8 um finger again, and the footer with 8 um
+fingers, which gives 2.6007 mA (run started 07:08 UTC).
+
+43. First DRC of the bypass block
+---------------------------------
+
+The bypass block's first drc (07:00 UTC) failed M2.d on the Metal2 pads at
+the heads of the turned resistors, and TM1.b and MIM.e on the TopMetal1 strip
+that joined the DC block's top plates too close to the plates. The pads were
+grown and the strip moved 1.8 um above the plates, reached through the
+generator's tabs. drc was clean at 07:01 UTC.
+
+44. Buffer faults that stopped the model's fit
+----------------------------------------------
+
+The first slips tried for the buffer's gain fault (the footer's gate on vss,
+the footer as a diode, out labelled on tail) took the gain well under
+12 dB, but the model bench stopped with ``sink sweep does not fit``, and
+signoff counts a row that ends in an error as no catch. Slips that kept the
+fit (one sink unit, a sink or follower width a decade off, Cvbn on out)
+took the buffer's own gain only to between -2 and -10 dB, which left the
+macro's gain above 12 dB. Cvbn wired to the follower's gate detunes the tank in
+both the transistors and the refitted model, and reads gain -2.55 to
+1.25 dB and model_own_gain -2.34 to 1.46 dB (scratch configuration with the
+gain and model rows, ``signoff run --only faults`` started 09:25 UTC).
+
+45. Wake block's resistors drawn as separate stripes
+----------------------------------------------------
+
+With the wake block's pull and timing resistors drawn as rows of separate
+stripes joined on metal, ngspice reported a singular matrix at nodes between
+stripes, and the operating point fell back to the transient method at
+ss_cold and ss_hot. The ``noise`` bench at ss_cold took 52 s, against 11.7 s
+with each resistor's stripes merged into one device in a scratch netlist. Each stripe is a
+device of its own in the extraction, and the short metal between two
+stripes holds a node with almost no capacitance. Each resistor is now drawn
+as one snake from the generator, with 12 um fingers for the switches, which
+grew the block from 5,255 to 6,050 um2. In the sign-off run started
+2026-12-25 at 12:19 UTC the ``noise`` bench took 7 s at ss_cold, and
+``signoff run signoff/gomin_wake.toml`` started 12:50 UTC passed.
+
+46. Transistors' two tones rerun by every model fault
+-----------------------------------------------------
+
+The model bench ran the transistors' two-tone deck at tt each time that it
+ran, so the fault entry that expects ``model_own_gain`` to fail reran it
+too, for several minutes, although that row does not read it. The two-tone
+case now runs in a bench of its own, ``model_im3``, which ``model_iip3``
+reads, and the model bench runs it only when asked. In the sign-off run
+started 2026-12-25 at 12:19 UTC the four fault entries took 106 s in all.
+
+47. Gain and noise moved by the drawn wake, buffer and bypass blocks
+--------------------------------------------------------------------
+
+With every block extracted, the NF at tt rose from 1.83 to 1.93 dB and the
+gain at ss_hot fell from 20.88 to 19.60 dB against the run with the wake,
+buffer and bypass blocks as schematics (sign-off runs started 2026-12-25 at
+01:50 and 12:19 UTC). In the later run the sp bench at ss_hot reads the
+follower at -2.35 dB and S11's null at 2.405 GHz. The extracted wiring of
+the three blocks (411, 131 and 80 fF, some of it on gate, drn and rfout)
+replaces the estimated wire loads, and the run did not split the change
+between the blocks. Every row is still met, the NF at tt with 1.07 dB of
+margin to the stretch limit and the gain at ss_hot with 7.6 dB, so no
+change was made.
+
+48. Wake transient op at ss_cold on the drawn blocks
+----------------------------------------------------
+
+In the sign-off run started 2026-12-25 at 12:19 UTC, the ``wake_block``
+bench's first operating point at ss_cold (en and iref at their dc values,
+the stage on) failed gmin and source stepping, and ngspice's transient
+method found it, which signoff reports as a note. The later runs of the same
+deck at that corner met the same failure and fallback. The bench's rows at
+ss_cold read as at the other corners (gate_settle 0.012 mV, vfilt_settle
+0.007 mV), and the pulse of the first enable (123.2 ns) equals that of the
+later ones to 1 ps, because the deck starts in power-down and the first enable
+comes at 50 ns. The cause was not found in this work.
+
+49. Wake bench over ten minutes a corner
+----------------------------------------
+
+In the sign-off run started 2026-12-25 at 12:19 UTC the ``wake`` bench took
+862 to 913 s at each corner, beside seven other runs, and the whole run
+28 min 20 s. The deck runs 2.4 us of the whole macro under a 2.44 GHz tone at
+the 20 ps step limit, 120,064 time points with 279 extracted transistors, about
+6 ms a point. A 40 ps limit took 318 s at tt, but tran_gain_db fell from
+21.08 to 20.18 dB at tt and from 19.23 to 18.04 dB at ss_hot, because
+trapezoidal integration at 10 points a cycle warps the tuned networks'
+resonance, so the limit stays at 20 ps (scratch runs of the sign-off decks
+started 12:53 UTC). The run starts at the power-down operating point, so the
+first rise of en now comes at 30 ns instead of 200 ns, and the run ends
+1.01 us after the last rise, 2.165 us in all. ``signoff sim
+signoff/gomin.toml wake --corner tt`` started 13:04 UTC took 543 s with
+wake_err_db 0.0152 dB and tran_gain_db 21.08 dB, as before. The linearity
+rows now come ahead of the bypass rows, so the two-tone runs start early,
+and the drawn cells' configurations run beside the macro's.

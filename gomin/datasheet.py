@@ -75,15 +75,15 @@ def limit_text(row):
 
 
 def source_text(row, netlists):
-    # signoff labels a run schematic when any cell in it is, and GOMIN's wake
-    # and buffer stay schematic while its core is always the extraction
+    # Every leaf of the macro is drawn, so a run on the configured cells
+    # simulates each block's extraction.
     if row["figure"].startswith("model."):
-        return "model, fitted to the extracted core"
-    if netlists <= {"extracted"}:
-        return "extracted core"
-    if netlists <= {"extracted", "schematic", "configured"}:
-        return "extracted core, wake, buffer and bypass schematic"
-    raise TableError(f"row {row['name']}: unknown netlist {', '.join(sorted(netlists))}")
+        return "model, fitted to the extracted blocks"
+    if netlists <= {"extracted", "configured"}:
+        return "extracted blocks"
+    if netlists <= {"schematic"}:
+        return "schematics"
+    raise TableError(f"row {row['name']}: unknown or mixed netlists {', '.join(sorted(netlists))}")
 
 
 def number(value):

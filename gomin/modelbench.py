@@ -404,7 +404,7 @@ def transistor_figures(corner):
 # Command
 # ==============================================================================
 
-def measure(corner):
+def measure(corner, transistor_iip3=False):
     prepare(corner)
     values, gm_dc = fit(corner)
     osdi = compile_model(corner)
@@ -481,8 +481,10 @@ def measure(corner):
     }
     figures["gain_error_db"] = abs(figures["gain_db"] - transistor_gain_db)
 
-    # The transistors' im3 deck takes minutes, so it runs at one corner.
-    if corner.name == TRANSISTOR_CORNER:
+    # The transistors' im3 deck takes minutes, so it runs at one corner, and
+    # only in the bench that asks for it, so a fault's rerun of the model's
+    # own gain does without it.
+    if transistor_iip3 and corner.name == TRANSISTOR_CORNER:
         figures["transistor_iip3_dbm"] = transistor_linearity(corner)
         figures["iip3_error_db"] = abs(own["iip3_dbm"] - figures["transistor_iip3_dbm"])
     with open(os.path.join(corner.folder, "model_sweep.json"), "w") as handle:
@@ -494,10 +496,12 @@ def measure(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gomin.modelbench",
                                      description="Fit, compile and compare the GOMIN model")
-    parser.parse_args(argv)
+    parser.add_argument("--transistor-iip3", action="store_true",
+                        help="also run the transistors' two tones and print iip3_error_db")
+    args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        figures = measure(corner)
+        figures = measure(corner, args.transistor_iip3)
     except ModelError as error:
         print(f"gomin.modelbench: {error}", file=sys.stderr)
         return 1

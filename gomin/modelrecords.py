@@ -32,8 +32,8 @@ TRANSISTOR_FIGURES = ("transistor_iip3_dbm", "iip3_error_db")
 # Model runs at one corner
 # ==============================================================================
 
-def corner_folder(runs, corner):
-    folder = os.path.join(runs, "spec", "model", corner)
+def corner_folder(runs, corner, bench="model"):
+    folder = os.path.join(runs, "spec", bench, corner)
     for name in ("gomin_fit.spice", "gomin.osdi", "model_sweep.json", "zparams.txt",
                  "noise.txt", "command.log"):
         if not os.path.isfile(os.path.join(folder, name)):
@@ -286,7 +286,8 @@ def main(argv=None):
     try:
         for corner in CORNERS:
             corner_folder(args.runs, corner)
-        transistor_printed = printed(corner_folder(args.runs, FIGURE_CORNER), TRANSISTOR_FIGURES)
+        transistor_printed = printed(corner_folder(args.runs, FIGURE_CORNER, "model_im3"),
+                                     TRANSISTOR_FIGURES)
         with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             tones = pool.map(transistor_tone, [args.runs] * len(SINGLE_LEVELS_DBM),
                              SINGLE_LEVELS_DBM)

@@ -7,43 +7,7 @@
 load gomin_core -silent
 box values 0 0 0 0
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Stacked via from metal level lo to level hi, centred on x y.
-# Cut layers: 1 via1, 2 via2, 3 via3, 4 via4, 5 topvia1
-proc vias {lo hi x y {size 0.5}} {
-    set metal {0 metal1 metal2 metal3 metal4 metal5 metal6}
-    set cut   {0 m2contact m3contact via3 via4 via5}
-    for {set level $lo} {$level < $hi} {incr level} {
-        set half [expr {$level == 5 ? 0.9 : $size / 2.0 + 0.06}]
-        rect [lindex $metal $level]       [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        rect [lindex $metal [expr {$level + 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        set cuthalf [expr {$level == 5 ? 0.42 : $size / 2.0}]
-        rect [lindex $cut $level] [expr {$x - $cuthalf}] [expr {$y - $cuthalf}] [expr {$x + $cuthalf}] [expr {$y + $cuthalf}]
-    }
-}
-
-# Generated device with its bounding box's lower left at x y
-proc place {name device x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    select cell $name
-    move to $x $y
-    select clear
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Finger pitch and the x of strip k of a device whose box starts at x0
-set pitch 0.51
-proc strip {x0 k} { return [expr {$x0 + 0.15 + 0.51 * $k}] }
+source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Transistor row: dummy, M1 half, replica, M1 half, dummy
@@ -161,11 +125,6 @@ foreach x0 [list $xdl $xdr] {
 # Substrate tie ring around every N+ region, the one ground
 # ------------------------------------------------------------------------------
 
-proc tie {x1 y1 x2 y2} {
-    rect psd    $x1 $y1 $x2 $y2
-    rect psc    [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
 set ring {-2.0 -3.5 40.1 16.2}
 lassign $ring rx1 ry1 rx2 ry2
 tie $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]

@@ -20,6 +20,17 @@ XCr4   drn   vss   cparasitic  C=20f
 * iref run from the core to the wake switches, 120 um
 XCr5   iref  vss   cparasitic  C=25f
 
+* Routes between the drawn leaves, estimated the same way
+* casc from the wake block's driver to the core and the buffer's footer
+XCr6   casc  vss   cparasitic  C=10f
+* vbn from the wake block's switch to the buffer's sink
+XCr7   vbn   vss   cparasitic  C=5f
+* bon and bon_n from the wake block to the bypass block, 100 um each
+XCr8   bon   vss   cparasitic  C=15f
+XCr9   bon_n vss   cparasitic  C=15f
+* rfout from the buffer to the macro's edge
+XCr10  rfout vss   cparasitic  C=10f
+
 * Leaf blocks
 Xcore  gin   src   drn   casc  iref  vfilt gate  vdd   vss         gomin_core
 Xwake  en    byp   iref  casc  vfilt gate  vbn   rfout bon   bon_n vdd   vss   gomin_wake

@@ -22,7 +22,7 @@ def test_least_and_greatest_whatever_the_order():
     assert gain[1] == "at least 12 dB"
     assert gain[2:7] == ["21.05", "19.65", "20.9", "20.67", "21.15"]
     assert gain[7:9] == ["19.65", "21.15"]
-    assert gain[9] == "extracted core"
+    assert gain[9] == "extracted blocks"
 
 
 def test_mismatch_row_spans_its_samples():
@@ -91,4 +91,15 @@ def test_row_at_set_conditions_lands_in_its_corners(tmp_path):
     line = datasheet.table_rows(datasheet.read_rows([rows]), datasheet.read_values(values))[0]
     assert line[2:7] == ["-3.78", "-3.76", "", "", ""]
     assert line[7:9] == ["-3.78", "-3.76"]
-    assert line[9] == "extracted core, wake, buffer and bypass schematic"
+    assert line[9] == "schematics"
+
+
+def test_mixed_netlists_fail(tmp_path):
+    rows = tmp_path / "rows.toml"
+    rows.write_text('[[spec]]\nname = "gain"\nfigure = "sp.gain_db"\nmin = 12\nunit = "dB"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "gain,tt,21.3,dB,configured\n"
+                      "gain,ss_hot,19.6,dB,schematic\n")
+    with pytest.raises(TableError, match="mixed"):
+        datasheet.table_rows(datasheet.read_rows([rows]), datasheet.read_values(values))

@@ -68,12 +68,6 @@ format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} -300 270 0 0 {name=l35 lab=vbs}
 C {lab_pin.sym} -300 330 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X
-reason="output wiring to the macro edge"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=out}
-C {lab_pin.sym} 200 30 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mfoot l=0.13u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 reason="footer on casc, 11 mV at 2.5 mA, stacks the sink leakage in power-down"
 format="* @reason
@@ -82,8 +76,8 @@ C {lab_pin.sym} 20 270 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=casc}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 100 0 0 {name=Cvbn model=cap_cmim w=43.2e-6 l=43.2e-6 m=1 spiceprefix=X
-reason="2.8 pF on vbn steadies the iref net, so the fast-charge switches inject under 1 mV at ff_cold"
+C {sg13g2_pr/cap_cmim.sym} -300 100 0 0 {name=Cvbn[3:0] model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X
+reason="2.8 pF on vbn as four 21.6 um units, the kit's MIM stops at 30 um, steadies the iref net so the fast-charge switches inject under 1 mV at ff_cold"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} -300 70 0 0 {name=l17 lab=vbn}

@@ -28,8 +28,8 @@ format="* @reason
 @spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b"}
 C {lab_pin.sym} 200 -130 0 0 {name=l5 lab=b}
 C {lab_pin.sym} 200 -70 0 0 {name=l6 lab=c}
-C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=Cc model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X
-reason="2.4 pF DC block, 27 ohm at 2.44 GHz; 20 um left S11 3 dB worse"
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=Cc[3:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X
+reason="2.4 pF DC block as four 600 fF units, the kit's MIM stops at 30 um; 27 ohm at 2.44 GHz, where 0.6 pF left S11 3 dB worse"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} 400 -130 0 0 {name=l7 lab=drn}

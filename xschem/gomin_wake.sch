@@ -75,12 +75,12 @@ format="* @reason
 C {lab_pin.sym} 0 370 0 0 {name=l25 lab=sen}
 C {lab_pin.sym} 0 430 0 0 {name=l26 lab=ts}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=Ctime model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X
-reason="1 pF, RC 124 ns, pulse near 95 ns at tt, 80 to 115 ns over corners"
+reason="1 pF, RC 124 ns, pulse near 100 ns at tt, 80 to 125 ns over corners"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} 200 370 0 0 {name=l27 lab=ts}
 C {lab_pin.sym} 200 430 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=Mrst l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=Mrst l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 reason="empties Ctime within 0.5 ns of the stage enable falling at ss_cold, 16 um took 0.51 ns"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l61 lab=fcx}
 C {lab_pin.sym} 1180 0 0 0 {name=l62 lab=det2}
 C {lab_pin.sym} 1220 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=Mdnp l=0.18u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=Mdnp l=0.18u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 reason="fc_n rises in 0.4 ns at ss_cold into 192 um of p switches, so the switch charge splits evenly"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1420 -430 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1380 -400 0 0 {name=l74 lab=fc_n}
 C {lab_pin.sym} 1420 -370 0 0 {name=l75 lab=fc}
 C {lab_pin.sym} 1420 -400 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mdfn l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mdfn l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 reason="fc falls in 0.1 ns into 140 um of p dummies, close behind fc_n"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l77 lab=fc}
 C {lab_pin.sym} 1580 0 0 0 {name=l78 lab=fc_n}
 C {lab_pin.sym} 1620 30 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Msfp l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Msfp l=0.13u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 reason="shorts Rf, 96 um for 350 ohm at ss_cold near 0.57 V, body on iref"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l85 lab=iref}
 C {lab_pin.sym} -20 200 0 0 {name=l86 lab=fc}
 C {lab_pin.sym} 20 230 0 0 {name=l87 lab=vfilt}
 C {lab_pin.sym} 20 200 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Msbp l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Msbp l=0.13u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 reason="shorts Rb, body on iref so that no well charge lands on vfilt"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 220 170 0 0 {name=l93 lab=vfilt}
 C {lab_pin.sym} 180 200 0 0 {name=l94 lab=fc}
 C {lab_pin.sym} 220 230 0 0 {name=l95 lab=gate}
 C {lab_pin.sym} 220 200 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mxfp l=0.13u w=95u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mxfp l=0.13u w=95u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 reason="p dummy on vfilt, body on iref as in the switches, 95 um centres ff_hot against ss"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 20 -630 0 0 {name=l143 lab=vfilt}
 C {lab_pin.sym} -20 -600 0 0 {name=l144 lab=fc}
 C {lab_pin.sym} 20 -570 0 0 {name=l145 lab=vfilt}
 C {lab_pin.sym} 20 -600 0 0 {name=l146 lab=iref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=Mxgp l=0.13u w=45u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=Mxgp l=0.13u w=45u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 reason="p dummy on gate, body on iref, 45 um because gate takes a little under half of Msbp"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 220 570 0 0 {name=l155 lab=gate}
 C {lab_pin.sym} 180 600 0 0 {name=l156 lab=fc_n}
 C {lab_pin.sym} 220 630 0 0 {name=l157 lab=gate}
 C {lab_pin.sym} 220 600 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mvp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mvp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 reason="passes iref to the 2.3 pF sink gate node, body on iref for ss_cold near 0.57 V"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
@@ -328,36 +328,6 @@ C {lab_pin.sym} 1620 -430 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 1580 -400 0 0 {name=l130 lab=enb}
 C {lab_pin.sym} 1620 -370 0 0 {name=l131 lab=rfout}
 C {lab_pin.sym} 1620 -400 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=Cw1 model=cparasitic C=15f spiceprefix=X
-reason="en_n runs to the casc driver, the stage-enable NOR and three pulls"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 1200 370 0 0 {name=l133 lab=en_n}
-C {lab_pin.sym} 1200 430 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X
-reason="fc along both switches"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 1400 370 0 0 {name=l135 lab=fc}
-C {lab_pin.sym} 1400 430 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X
-reason="fc_n along both switches"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 1600 370 0 0 {name=l137 lab=fc_n}
-C {lab_pin.sym} 1600 430 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X
-reason="casc route to the decap in gomin_lna"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 1800 370 0 0 {name=l139 lab=casc}
-C {lab_pin.sym} 1800 430 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X
-reason="vbn run from the switch to the buffer sink"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 2000 370 0 0 {name=l141 lab=vbn}
-C {lab_pin.sym} 2000 430 0 0 {name=l142 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=Msp1 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 reason="stage-enable NOR pull-up, two in series, L 0.18 um for leakage"
 format="* @reason
@@ -454,21 +424,3 @@ C {lab_pin.sym} 3220 -30 0 0 {name=l244 lab=bon}
 C {lab_pin.sym} 3180 0 0 0 {name=l245 lab=bon_n}
 C {lab_pin.sym} 3220 30 0 0 {name=l246 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l247 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 400 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X
-reason="sen_n runs to the reset, the gate pull and the one-shot NOR"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 2200 370 0 0 {name=l248 lab=sen_n}
-C {lab_pin.sym} 2200 430 0 0 {name=l249 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=Cw7 model=cparasitic C=15f spiceprefix=X
-reason="bon run to the bypass block, 100 um"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 2400 370 0 0 {name=l250 lab=bon}
-C {lab_pin.sym} 2400 430 0 0 {name=l251 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 400 0 0 {name=Cw8 model=cparasitic C=15f spiceprefix=X
-reason="bon_n run to the bypass block, 100 um"
-format="* @reason
-@spiceprefix@name @pinlist @model C=@C"}
-C {lab_pin.sym} 2600 370 0 0 {name=l252 lab=bon_n}
-C {lab_pin.sym} 2600 430 0 0 {name=l253 lab=vss}

@@ -5,6 +5,10 @@
 .include ../../spice/gomin.spice
 .param vdd=1.2
 
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
+
 * M1 units and replica units of the core
 .csparam k_units=60
 .csparam n_rep=2

@@ -5,6 +5,10 @@
 .include ../../spice/gomin.spice
 .param vdd=1.2
 
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
+
 * noise tool's R_G for the chosen array, IC sweep record section 4
 .csparam rg_tool=1.447
 

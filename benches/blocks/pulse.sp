@@ -5,6 +5,10 @@
 .include ../../spice/gomin.spice
 .param vdd=1.2
 
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
+
 * Gear integration, because the trapezoidal method stopped with 'timestep too
 * small' at the input coil in 2 of 20 mismatch samples; the pulse width needs
 * no RF accuracy.

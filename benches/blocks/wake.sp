@@ -4,6 +4,10 @@
 * ==============================================================================
 .include ../../spice/gomin.spice
 .param vdd=1.2
+
+* KLU, because the sparse solver crawls on the extracted leaves; the deck
+* holds no .noise, which KLU breaks
+.options klu
 .param itest=0
 
 * The injection is a step of under 1 mV on a 0.5 V node, so the default

@@ -20,70 +20,86 @@ block, so there is no logic bench and no OpenROAD flow.
 ## 1. Block diagram
 
 The macro holds five analog leaf blocks and three lumped coils (Lg, Ls and Ld,
-Q 15 at 2.44 GHz). The stage and the bias mirror form the drawn core
-gomin_core (`layout/gomin_core.tcl`), and the coils stay outside it. The ports
-are, in order, rfin, rfout, en, byp, iref, vdd and vss.
+Q 15 at 2.44 GHz). Every block is drawn, each by one Magic script in
+`layout/`, and double lines mark the four drawn cells in the diagram. The
+stage and the bias mirror form the drawn core gomin_core, and the wake,
+buffer and bypass blocks are drawn cells of their own. The coils and the
+routes between the cells stay outside them, as lumped coils and estimated
+wire loads in the hand-written top level. The ports are, in order, rfin,
+rfout, en, byp, iref, vdd and vss.
 
 ```
  vdd ─────────────────────────┬──────────────────────────────┐
                               Ld 4.7 nH                       │
  rfin ── Lg 5.4 nH ── gin ────┤                               │
         ╔═ gomin_core (drawn) ═══════════╗                    │
-        ║     ┌───────────────┴──────┐   ║ drn  ┌───────────┐ │
-        ║     │ gomin_lna            ├───╫─────►│ gomin_buf ├─┼──► rfout (200 fF)
-        ║     │ M1 60 x 8 um, M2     │   ║      └──▲─────▲──┘ │
-        ║     └──┬─────────▲─────▲───┘   ║         │vbn  │casc│
-        ║    src │     gate│     │casc   ║         │     │    │
+        ║     ┌───────────────┴──────┐   ║ drn  ╔═══════════╗ │
+        ║     │ gomin_lna            ├───╫─────►║ gomin_buf ╟─┼──► rfout (200 fF)
+        ║     │ M1 60 x 8 um, M2     │   ║      ║ (drawn)   ║ │
+        ║     └──┬─────────▲─────▲───┘   ║      ╚══▲═════▲══╝ │
+        ║    src │     gate│     │casc   ║         │vbn  │casc│
         ║ iref ──► gomin_bias: replica, Rf, Cf, Rb║  │     │    │
         ╚════════╪═════════╪═════╪═══════╝         │     │    │
              Ls 1.45 nH    │     │                 │     │    │
- en ───────────────► gomin_wake: one-shot, fast-charge switches, casc driver,
- byp ──────────────►             vbn switch, stage enable, power-down pulls
-                                 │ bon, bon_n
-              gin ──────► gomin_byp: series switch, Rs, DC block, drn shunt ───► drn
+                        ╔══╧═════╧═════════════════╧═════╧══╗
+ en ───────────────────►║ gomin_wake (drawn): one-shot,     ║
+ byp ──────────────────►║ fast-charge switches, casc driver,║
+                        ║ vbn switch, stage enable, pulls   ║
+                        ╚══════════════╤════════════════════╝
+                                       │ bon, bon_n
+                        ╔══════════════╧════════════════════╗
+              gin ─────►║ gomin_byp (drawn): series switch, ║────► drn
+                        ║ Rs, DC block, drn shunt           ║
+                        ╚═══════════════════════════════════╝
 ```
 
 ## 2. Results
 
 The table below gives the worst figure of each row of the specification over
 the corners that the row names, from the run of `signoff run
-signoff/gomin.toml` started on 2026-12-25 at 01:50 UTC, which ended in
-`SIGNOFF OPEN` with every failed row on the pending list. In that run the
-core is the extraction of its layout (capacitance only) and the wake, buffer
-and bypass blocks are their schematics with estimated wire loads, so every
-transistor figure below comes from the extracted core. byp is low in every
-row of the specification. The datasheet gives every corner of every row.
+signoff/gomin.toml` started on 2026-12-25 at 12:19 UTC, which ended in
+`SIGNOFF OPEN` with every failed row on the pending list. In that run every
+block is the extraction of its layout (capacitance only), so every transistor
+figure below comes from the extracted blocks. The coils and the routes
+between the blocks are lumped and estimated. byp is low in every row of the
+specification. The datasheet gives every corner of every row.
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
-| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 20.88 dB | ss_hot | extracted core |
-| Noise figure at 2.44 GHz | at most 4 dB | 2.31 dB | ss_hot | extracted core |
-| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -18.26 dB | ff_hot | extracted core |
-| Active supply power | at most 10 mW | 6.72 mW | tt | extracted core |
-| Power-down current, reference off | at most 1 uA | 0.670 uA | ff_hot | extracted core |
-| Envelope error from 250 ns after enable | at most 1 dB | 0.017 dB | tt | extracted core |
-| Least Rollett K, 0.1 to 10 GHz | at least 1 | 20.1 | ff_hot | extracted core |
-| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 20.56 dB (21.97 dB at tt) | ss_hot | extracted core |
-| Model gain against the transistors' | at most 0.5 dB | 0.25 dB | ss_cold | model against extracted core |
-| Gain under mismatch, 20 samples | at least 12 dB | 21.85 dB | tt sample 8 | extracted core |
-| Input reflection under mismatch | at most -8 dB | -19.97 dB | tt sample 8 | extracted core |
-| Noise figure under mismatch | at most 4 dB | 1.90 dB | tt sample 8 | extracted core |
-| Active power under mismatch | at most 10 mW | 7.58 mW | tt sample 1 | extracted core |
-| IIP3, stretch | at least -10 dBm | -5.91 dBm | tt | model |
-| Noise figure at tt, stretch | at most 3 dB | 1.83 dB | tt | extracted core |
-| Core noise figure (signoff/gomin_core.toml, run started 2026-12-24 22:51 UTC) | at most 4 dB | 1.85 dB | ss_hot | extracted core |
+| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 19.60 dB | ss_hot | extracted blocks |
+| Noise figure at 2.44 GHz | at most 4 dB | 2.45 dB | ss_hot | extracted blocks |
+| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -18.68 dB | ff_hot | extracted blocks |
+| Active supply power | at most 10 mW | 6.72 mW | tt | extracted blocks |
+| Power-down current, reference off | at most 1 uA | 0.668 uA | ff_hot | extracted blocks |
+| Envelope error from 250 ns after enable | at most 1 dB | 0.017 dB | ss_hot | extracted blocks |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 21.4 | ff_hot | extracted blocks |
+| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 19.23 dB (21.08 dB at tt) | ss_hot | extracted blocks |
+| Model gain against the transistors' | at most 0.5 dB | 0.33 dB | ss_cold | model against extracted blocks |
+| Gain under mismatch, 20 samples | at least 12 dB | 21.14 dB | tt sample 5 | extracted blocks |
+| Input reflection under mismatch | at most -8 dB | -19.39 dB | tt sample 5 | extracted blocks |
+| Noise figure under mismatch | at most 4 dB | 1.98 dB | tt sample 5 | extracted blocks |
+| Active power under mismatch | at most 10 mW | 7.17 mW | tt sample 7 | extracted blocks |
+| IIP3, stretch | at least -10 dBm | -4.95 dBm | tt | model |
+| Noise figure at tt, stretch | at most 3 dB | 1.93 dB | tt | extracted blocks |
+| Core noise figure (signoff/gomin_core.toml, run started 12:50 UTC) | at most 4 dB | 1.85 dB | ss_hot | extracted core |
 
 The project's own rows in the same run hold the bias settling within 2 mV
-(worst 0.26 mV), the fast-charge switches' R_on C under 3 ns (worst 2.23 ns at
-ss_cold), their charge injection within 1 mV (worst 0.69 mV at ff_cold), the
-pulse within 60 to 150 ns (78.0 to 118.4 ns) and the model's own gain at
-12 dB or more (worst 21.11 dB at ss_hot). The replica mirror misses its 5%
-rows (-11.9% at ss_cold, +23.6% at ff_hot, -8.4% to +12.0% under mismatch)
-and is listed in `signoff/pending` after three recorded attempts. The four
-planted faults (the rfout pull in power-down, the buffer's wiring capacitor
-entered as 10 pF, once against the gain row and once against the model's own
-gain, and the bypass series switch fed from the wrong phase of byp, against
-byp_gain) were each caught in the same run.
+(worst 0.25 mV), the fast-charge switches' R_on C under 3 ns (worst 2.26 ns at
+ss_cold), their charge injection within 1 mV (worst -0.40 mV at ff_hot), the
+pulse within 60 to 150 ns (81.1 to 124.1 ns, and 97.3 to 104.0 ns under
+mismatch) and the model's own gain at 12 dB or more (worst 19.92 dB at
+ss_hot). The replica mirror misses its 5% rows (-11.9% at ss_cold, +23.6% at
+ff_hot, -5.8% to +6.5% under mismatch) and is listed in `signoff/pending`
+after three recorded attempts. The four planted circuit faults were each
+caught in the same run, each a slip in a drawn block's schematic and its
+layout script together, built by `make netlist gds`:
+
+| Fault | Slip | Caught by |
+|-------|------|-----------|
+| wake_rfout_hold_to_vss | rfout's power-down hold drawn as an NMOS to vss | pd_current, 256.8 uA at ff_hot |
+| buf_cvbn_on_in_gain | the buffer's Cvbn wired to the follower's gate | gain, -2.80 dB at ss_hot |
+| buf_cvbn_on_in_model | the same patch | model_own_gain, -2.53 dB at ss_hot |
+| byp_switch_gate_phase | the bypass series switch fed from bon_n | byp_gain, -29.4 dB at ff_cold |
 
 The linearity rows of the project's own in the same run are given below.
 The im3 bench drives the whole macro with two tones of -35 dBm at 2.44 and
@@ -92,39 +108,51 @@ every corner (section 6 of the datasheet gives every corner).
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
-| iip3_tran, IIP3 from two tones | at least -10 dBm | -6.02 dBm | tt | extracted core |
-| comp_20, gain lost at -20 dBm against -40 dBm | at most 1 dB | 0.88 dB | ss_cold | extracted core |
-| model_iip3, model IIP3 against the transistors' | at most 2 dB | 0.11 dB | tt | model against extracted core |
+| iip3_tran, IIP3 from two tones | at least -10 dBm | -5.51 dBm | tt | extracted blocks |
+| comp_20, gain lost at -20 dBm against -40 dBm | at most 1 dB | 0.63 dB | ss_cold | extracted blocks |
+| model_iip3, model IIP3 against the transistors' | at most 2 dB | 0.55 dB | tt | model against extracted blocks |
 
-The bypass rows are given below, from the runs of `make bypass` started on
-2026-12-25 at 01:21 UTC (`runs/bypass.md`), on the same circuit as the sign-off run
-above. Each row's bench runs with byp high, except byp_switch, whose bench
-switches byp both ways. The core is its extraction, and the wake, buffer and
-bypass blocks are schematics. Section 7 of the datasheet gives every corner.
+The bypass rows of the same run are given below. Each row's bench runs with
+byp high, except byp_switch, whose bench switches byp both ways. Section 7 of
+the datasheet gives every corner.
 
 | Row | Limit | Least | Greatest | Run |
 |-----|-------|-------|----------|-----|
-| byp_gain, bypass gain at 2.44 GHz | -6 to -2 dB | -4.43 dB (ff_hot) | -3.50 dB (ss_cold) | sp bypass=1, every corner |
-| byp_s11, highest S11 in bypass, 2.40 to 2.48 GHz | at most -8 dB | -26.17 dB (ff_cold) | -14.08 dB (ss_hot) | sp bypass=1, every corner |
-| byp_k, least Rollett K in bypass | at least 1 | 60.6 (ss_cold) | 68.5 (ff_hot) | sp bypass=1, every corner |
-| byp_nf, NF in bypass at 2.44 GHz | at most 18 dB | 12.09 dB (ff_cold) | 14.69 dB (ss_hot) | noise bypass=1, every corner |
-| byp_comp, gain lost at -5 dBm against -40 dBm | -1 to 1 dB | -0.18 dB (tt) | 0.51 dB (ff_hot) | tone bypass=1 strong_dbm=-5, every corner |
-| byp_iip3, IIP3 in bypass from two tones of -20 dBm | at least 5 dBm | 14.25 dBm | 14.25 dBm | im3 bypass=1 pair_dbm=-20, tt |
+| byp_gain, bypass gain at 2.44 GHz | -6 to -2 dB | -4.53 dB (ff_hot) | -3.76 dB (ss_cold) | sp bypass=1, every corner |
+| byp_s11, highest S11 in bypass, 2.40 to 2.48 GHz | at most -8 dB | -19.57 dB (ff_cold) | -12.21 dB (ss_hot) | sp bypass=1, every corner |
+| byp_k, least Rollett K in bypass | at least 1 | 66.0 (ss_cold) | 76.2 (ff_hot) | sp bypass=1, every corner |
+| byp_nf, NF in bypass at 2.44 GHz | at most 18 dB | 12.24 dB (ff_cold) | 14.94 dB (ss_hot) | noise bypass=1, every corner |
+| byp_comp, gain lost at -5 dBm against -40 dBm | -1 to 1 dB | -0.15 dB (tt) | 0.40 dB (ff_hot) | tone bypass=1 strong_dbm=-5, every corner |
+| byp_iip3, IIP3 in bypass from two tones of -20 dBm | at least 5 dBm | 12.60 dBm | 12.60 dBm | im3 bypass=1 pair_dbm=-20, tt |
 | byp_power, supply power in bypass | at most 4 mW | 2.90 mW | 2.90 mW | power bypass=1, tt |
-| pd_byp, power-down current with byp high | at most 1 uA | 0.675 uA | 0.675 uA | pd bypass=1, ff_hot |
+| pd_byp, power-down current with byp high | at most 1 uA | 0.673 uA | 0.673 uA | pd bypass=1, ff_hot |
 | byp_switch, envelope error from 250 ns after byp changes | at most 1 dB | 0.013 dB (ff_hot) | 0.017 dB (tt) | byp_switch, every corner |
+| model_byp_gain, model bypass gain against the transistors' | at most 0.5 dB | 0.008 dB (ff_hot) | 0.096 dB (ss_cold) | model, every corner |
 
-The model's bypass row, model_byp_gain, is run by the model bench in sign-off
-and is not part of `make bypass`. In the sign-off run above it reads at most
-0.05 dB (ss_cold) against its 0.5 dB, and every bypass row reads as in the
-table.
+Each drawn cell has a configuration of its own, which runs drc, lvs and one
+row on that cell alone at the five corners. The runs of `signoff run` on the
+four configurations, started on 2026-12-25 at 12:50 UTC, each ended in
+`SIGNOFF PASS`, with zero DRC errors, an LVS match and the cell's planted
+layout fault caught. The rows of the three new configurations are the
+project's own, and the table below gives them with each cell's area.
 
-The drawn core below is 16,363 um2 with 281 fF of extracted wiring, and
-`signoff run signoff/gomin_core.toml` (started 22:51 UTC) ended in
-`SIGNOFF PASS` with zero DRC errors, an LVS match of 81 devices and 9 ports,
-and its planted label fault caught by lvs.
+| Cell | Area | Wiring | Row | Limit | Least | Greatest |
+|------|------|--------|-----|-------|-------|----------|
+| gomin_core | 16,363 um2 | 281 fF | nf_core, core NF with the Q-15 coils | at most 4 dB | 1.18 dB | 1.85 dB (ss_hot) |
+| gomin_wake | 6,050 um2 | 411 fF | fc_pulse, fast-charge pulse width | 60 to 150 ns | 81.1 ns (ff_cold) | 124.1 ns (ss_hot) |
+| gomin_buf | 4,988 um2 | 131 fF | buf_gain, follower gain into 200 fF | at least -2.5 dB | -2.30 dB (ss_hot) | -1.91 dB (ff_cold) |
+| gomin_byp | 2,990 um2 | 80 fF | path_loss, gin to drn in bypass | 6.0 to 9.4 dB | 7.61 dB (ss_cold) | 8.05 dB (ff_hot) |
+
+The buffer's limit is the follower's share of the gain budget (A_f 0.75).
+The bypass path's window is what keeps byp_gain within -6 to -2 dB at every
+corner, given the step from the incident wave to gin and the follower's gain,
+which the sp bench reads together at 3.48 to 3.92 dB in bypass in the
+sign-off run of 12:19 UTC.
 
 ![gomin_core layout](doc/figures/gomin_core.png)
+![gomin_wake layout](doc/figures/gomin_wake.png)
+![gomin_buf layout](doc/figures/gomin_buf.png)
+![gomin_byp layout](doc/figures/gomin_byp.png)
 
 The lna and sp benches print the gate network and the input match at tt,
 from `signoff sim signoff/gomin.toml sp lna_block --corner tt` runs started
@@ -159,7 +187,7 @@ commands are:
 
 | Command       | What it does |
 |---------------|--------------|
-| `make signoff` | Netlists the schematics, draws the core's GDS, compiles the model and runs `signoff run` whole on each configuration in `signoff/`, the main job |
+| `make signoff` | Netlists the schematics, draws the four cells' GDS, compiles the model and runs `signoff run` whole on each configuration in `signoff/`, the drawn cells' beside the macro's, the main job |
 | `make test`    | Runs the pytest suite of the noise tool, the IC sweep, the post scripts, the model fit, the records, the crossing record and the EXTBlock step |
 
 Longer records are make targets that write to `runs/` and `doc/figures/`:
@@ -192,10 +220,10 @@ The sources are laid out as the table below shows.
 | `xschem/` | Leaf schematics and symbols: gomin_lna, gomin_bias, gomin_wake, gomin_buf, gomin_byp |
 | `spice/` | `gomin.spice` (includes), `gomin_macro.spice` (top level with its routes), `gomin_core.spice` (drawn core) and `gomin_coil.spice` (Q-15 coil), hand-written |
 | `model/` | `gomin.va`, the Verilog-A model for OpenVAF |
-| `layout/` | `gomin_core.tcl` (Magic script of the core), `extblock.py` (adds the EXTBlock layer that Magic leaves out) and `picture.py` (layout figure) |
+| `layout/` | One Magic script a drawn cell (`gomin_core.tcl`, `gomin_wake.tcl`, `gomin_buf.tcl`, `gomin_byp.tcl`), the drawing primitives that they share (`draw.tcl`), `extblock.py` (adds the EXTBlock layer that Magic leaves out) and `picture.py` (layout figures) |
 | `benches/` | Row benches (sp, noise, power, pd, wake, im3, tone, byp_switch), block benches in `benches/blocks/` and the model's own decks in `benches/model/` |
 | `gomin/` | Noise tool, IC sweep, post scripts (the linearity one is `im3.py`), the model fit and bench (`model.py`, `modelbench.py`) and the record and datasheet scripts |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | Configurations of the macro and the drawn core, the locked limits copies and the pending list |
+| `signoff/` | Configurations of the macro and of each drawn cell, the locked limits copies and the pending list |
 | `doc/` | Datasheet, design review table, design failures and figures |
 | `runs/` | Recorded sweeps and records of the make targets above |
