@@ -141,41 +141,63 @@ tie $rx1 $ry1 [expr {$rx1 + 0.6}] $ry2
 tie [expr {$rx2 - 0.6}] $ry1 $rx2 $ry2
 
 # ------------------------------------------------------------------------------
-# P mirror: Mbp and Mbq in one well, west of the ring
+# P mirror: Mbp, Mbq and Mvbs in one well, west of the ring
 # ------------------------------------------------------------------------------
 
-set xp -8.4
-set xq -5.9
-set pmos {w 4 nf 2 l 0.13 guard 0 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 100 viagate 0}
-place mirror_diode  sg13_lv_pmos $xp 0 {*}$pmos
-place mirror_output sg13_lv_pmos $xq 0 {*}$pmos
-rect nwell -9.6 -0.3 -3.0 6.6
-well_tap -9.3 5.6 -3.3 6.2
+# The mirror pair is L 0.5 um, so its strips sit at a 0.88 um pitch. Mbq is
+# raised until its gate bar lines up with Mbp's.
+proc long_strip {x0 k} { return [expr {$x0 + 0.46 + 0.88 * $k}] }
 
-# mirror: Mbp drain up into the gate bars, metal2 from Mbn up the west side
-rect metal1 [expr {[pstrip $xp 1] - 0.13}] 4.1 [expr {[pstrip $xp 1] + 0.13}] 4.5
-rect metal1 -9.05 4.45 [expr {[pstrip $xq 2]}] 4.85
-vias 1 2 -8.75 4.65 0.2
-rect metal2 -8.91 -5.86 -8.59 4.81
-rect metal2 -8.91 -5.86 [strip $xn 0] -5.54
+set xp -10.0
+set xq -6.6
+set yq  2.4
+set pmos {nf 2 l 0.5 guard 0 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 100 viagate 0}
+place mirror_diode  sg13_lv_pmos $xp $yq w 13   {*}$pmos
+place mirror_output sg13_lv_pmos $xq $yq w 13   {*}$pmos
+rect nwell -10.3 -3.6 -3.0 17.9
+well_tap -10.0 16.9 -3.9 17.5
+
+# mirror: Mbp drain up into the gate bars, metal2 down the west side to Mbn
+rect metal1 [expr {[long_strip $xp 1] - 0.13}] 15.5 [expr {[long_strip $xp 1] + 0.13}] 15.9
+rect metal1 -10.6 15.85 [long_strip $xq 2] 16.25
+vias 1 2 -10.44 16.05 0.2
+rect metal2 -10.6 -5.86 -10.28 16.21
+rect metal2 -10.6 -5.86 [strip $xn 0] -5.54
 
 # vdd: source strips and the well tie on metal3, to the follower and north
 foreach x0 [list $xp $xq] {
     foreach k {0 2} {
-        vias 2 3 [pstrip $x0 $k] 3.9 0.2
+        vias 2 3 [long_strip $x0 $k] 3.9 0.2
     }
 }
-rect metal3 [expr {[pstrip $xp 0] - 0.16}] 3.74 2.7 4.55
-vias 1 3 -6.0 5.9 0.3
-rect metal3 -6.3 3.74 -5.7 12.9
+rect metal3 [expr {[long_strip $xp 0] - 0.16}] 3.74 2.7 4.55
+vias 1 3 -6.0 17.2 0.3
+rect metal3 -6.3 3.74 -5.7 17.5
 
 # vbs: Mbq drain down to metal2, east under the row into the vbs bar
-rect metal1 [expr {[pstrip $xq 1] - 0.13}] -0.6 [expr {[pstrip $xq 1] + 0.13}] 0.5
-vias 1 2 [pstrip $xq 1] -0.44 0.2
-rect metal2 [expr {[pstrip $xq 1] - 0.16}] -0.6 1.46 -0.28
+rect metal1 [expr {[long_strip $xq 1] - 0.13}] -0.6 [expr {[long_strip $xq 1] + 0.13}] 2.9
+vias 1 2 [long_strip $xq 1] -0.44 0.2
+rect metal2 [expr {[long_strip $xq 1] - 0.16}] -0.6 1.46 -0.28
 rect metal2 1.14 -0.6 1.46 2.68
 rect metal1 1.09 2.32 [expr {$xa + 0.3}] 2.72
 vias 1 2 1.3 2.52 0.3
+
+# Mvbs under the pair: strip 0 vbs, strip 1 vss, gate bar at the bottom
+set xv -5.2
+set yv -3.0
+place vbs_clamp sg13_lv_pmos $xv $yv w 1 nf 1 l 0.13 guard 0 conn_gates 1 \
+    topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+vias 1 2 [pstrip $xv 0] -2.0 0.2
+rect metal2 [expr {[pstrip $xv 0] - 0.1}] -2.16 [expr {[pstrip $xv 0] + 0.1}] -0.28
+rect metal1 [expr {[pstrip $xv 1] - 0.13}] -2.3 -1.8 -1.9
+
+# casc: Mvbs gate bar down on metal4, east to the casc line
+set xg [expr {$xv + 0.715}]
+rect metal1 [expr {$xg - 0.16}] -3.5 [expr {$xg + 0.16}] [expr {$yv + 0.23}]
+vias 1 4 $xg -3.35 0.3
+rect metal4 [expr {$xg - 0.16}] -13.16 [expr {$xg + 0.16}] -3.19
+rect metal4 [expr {$xg - 0.16}] -13.16 $xcasc -12.84
+vias 2 4 $xcasc -13.0 0.3
 
 # ------------------------------------------------------------------------------
 # MIM capacitors: MIM over metal5, top plate on TopMetal1
@@ -219,7 +241,7 @@ port_label in   metal2 [expr {$xin - 0.3}] 12.3 [expr {$xin + 0.3}] 12.9
 port_label out  metal2 33.9 2.95 34.5 3.45
 port_label vbn  metal3 -9.3 -41.6 -8.7 -41.0
 port_label casc metal2 [expr {$xcasc - 0.3}] -41.6 [expr {$xcasc + 0.3}] -41.0
-port_label vdd  metal3 -6.3 12.3 -5.7 12.9
+port_label vdd  metal3 -6.3 16.9 -5.7 17.5
 port_label vss  metal5 -30.0 -41.6 -28.0 -40.5
 
 select top cell

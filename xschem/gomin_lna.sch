@@ -16,7 +16,7 @@ C {iopin.sym} -400 -140 0 0 {name=p5 lab=drn}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=M1[59:0] l=0.13u w=8u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X
-reason="60 one-finger 8 um units, IC 1.39 at minimum F (IC sweep record, section 4), 30 replica units"
+reason="60 one-finger 8 um units, IC 1.39 at minimum F (IC sweep record, section 4), ratio 30 to the two replica units"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=stack}
@@ -44,7 +44,7 @@ format="* @reason
 C {lab_pin.sym} 200 170 0 0 {name=l11 lab=gate}
 C {lab_pin.sym} 200 230 0 0 {name=l12 lab=src}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=Ctank model=cap_cmim w=21.35e-6 l=21.35e-6 m=1 spiceprefix=X
-reason="0.68 pF trim, resonates 5 nH Ld at 2.44 GHz"
+reason="0.68 pF trim, tunes the 4.7 nH Ld to 2.44 GHz with the drn load"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=drn}

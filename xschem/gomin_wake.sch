@@ -345,7 +345,7 @@ C {lab_pin.sym} 2180 -200 0 0 {name=l205 lab=en_n}
 C {lab_pin.sym} 2220 -170 0 0 {name=l206 lab=sen}
 C {lab_pin.sym} 2220 -200 0 0 {name=l207 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Msn1 l=0.18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-reason="holds sen low in power-down, L 0.18 um for leakage"
+reason="holds sen low in power-down, leaks about 9 nA at ff_hot while off"
 format="* @reason
 @spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m"}
 C {lab_pin.sym} 2220 -30 0 0 {name=l208 lab=sen}

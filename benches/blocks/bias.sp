@@ -20,10 +20,10 @@ Iref   vdd    iref   100u
 
 * input port and coils as in the macro, source current sensed below Ls
 Rsrc   rfin   0      50
-XLg    rfin   gin    gomin_coil  l=4.5n
+XLg    rfin   gin    gomin_coil  l=5.4n
 XLs    src    ssense gomin_coil  l=1.45n
 Vsense ssense 0      0
-XLd    vdd    drn    gomin_coil  l=5n
+XLd    vdd    drn    gomin_coil  l=4.7n
 
 Xcore  gin    src    drn    casc   iref   vfilt  gate   vdd    0      gomin_core
 

@@ -15,9 +15,9 @@ Vsrc   port   0      dc 0 ac 1
 Rsrc   port   rfin   50 noisy=0
 
 * coils outside the core
-XLg    rfin   gin    gomin_coil  l=4.5n
+XLg    rfin   gin    gomin_coil  l=5.4n
 XLs    src    0      gomin_coil  l=1.45n
-XLd    vdd    drn    gomin_coil  l=5n
+XLd    vdd    drn    gomin_coil  l=4.7n
 
 Xcore  gin    src    drn    casc   iref   vfilt  gate   vdd    0      gomin_core
 

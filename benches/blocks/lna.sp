@@ -26,7 +26,7 @@ Iref   vdd    iref   100u
 Vgate  drive  0      dc 0 ac 1
 Cdrive drive  gate   1
 Rgin   gin    0      1g
-XLd    vdd    drn    gomin_coil l=5n
+XLd    vdd    drn    gomin_coil l=4.7n
 
 * vfilt follows the gate drive, so Rb carries no AC current
 Vboot  boot   0      dc 0 ac 1
