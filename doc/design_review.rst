@@ -329,7 +329,97 @@ buffer and bypass blocks, whose re-planted faults now cover it.
        and the gate record of the README, which gives S11's null on the
        schematic and the extraction.
 
-5. Changes to the plan
+5. Review of the bypass build and of the plan for the exact bias
+-----------------------------------------------------------------
+
+The bypass build was read with decks of the review's own, and the plan for
+the wide-swing replica, the whole macro and its views was read by hand
+against the netlists, the crossing record, the failure notes and the kit's
+technology LEF. The table below gives each finding with the state of its fix.
+Findings 32 and 35 concern the whole macro drawn and its views, which are not
+built yet. The wide-swing replica of findings 28, 31 and 33 was built three
+times and not merged (failure notes 53 to 55), so the stage keeps the
+diode-connected replica with casc at vdd, and mirror_error stays pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A fixed casc, or one that tracks VGS1, cannot serve every corner. The
+       window that keeps M2r saturated is only about 0.69 to 0.76 V at
+       ff_hot, and the mirror rows cannot see it.
+     - serious
+     - casc from a stacked copy of the cascode, M2r at M2's density, and a
+       lift of M2r's drain where the window closes, with the loop's phase
+       margin shown.
+     - Not merged. Three attempts met the mirror and both headroom figures
+       on the extracted core but put the iref pin above the supply, or
+       failed the ss_cold operating point, the fast-charge rows and
+       mismatch (failure notes 53 to 55).
+   * - 29
+     - The buffer's footer on a lowered casc would lose 20 to 35% of the
+       sink at ss_cold, where comp_20 read 0.88 dB, and the sink sets the
+       compression there.
+     - serious
+     - The footer keeps a full-rail gate. The lever at the sink is its
+       current at 1.08 V, which the short p mirror lost, so the mirror pair
+       runs at L 0.5 um (failure note 51).
+     - casc stays at vdd, driven from en, so the footer's gate is full-rail.
+       comp_20 at every corner, 0.50 dB at ss_cold in the ``tone`` run
+       started 2026-12-25 at 14:24 UTC, and the CI run started at 14:32 UTC.
+   * - 30
+     - Ten replica units would leave the 20-sample mirror row about a coin
+       toss, and 24 units break the 7.5 mW budget.
+     - serious
+     - The replica grows only as far as the power budget allows, and
+       mirror_mismatch stays pending with the analysis.
+     - mirror_mismatch with 20 samples, pending, and failure note 56.
+   * - 31
+     - The replica copies neither the coil's 1.48 ohm nor the drawn src
+       route under M1.
+     - serious
+     - A resistor under the replica copies R_Ls and the route, times the
+       unit ratio, with the route computed from the layout.
+     - Built in the attempts of failure notes 53 and 55 (47.2 ohm for
+       30 x (1.482 + 0.097) ohm), not merged.
+   * - 32
+     - The whole-macro gain and the leaves with estimated routes exist only
+       in separate configurations, so no run judges the routes.
+     - serious
+     - The main configuration lists the drawn macro alone.
+     - Not built yet. It belongs to the drawing of the whole macro.
+   * - 33
+     - casc must be final before fc falls, or the gate follows a late iref
+       net for 110 to 150 ns.
+     - minor
+     - The fast-charge path finishes casc before fc falls.
+     - With casc at vdd from the wake block's driver, the ``wake_block``
+       bench reads casc at 90% of vdd 2.1 to 4.7 ns after en, against a
+       pulse of 81 ns or more (sign-off run started 2026-12-25 at 12:19
+       UTC). The generated casc of the attempts was 15 to 32 mV late
+       (failure notes 53 and 55).
+   * - 34
+     - The kit's cap_cmim generator stops at 30 um a side, so the buffer's
+       Cvbn and the bypass block's Cc cannot be drawn as one device.
+     - minor
+     - Each is split into units of 30 um or less.
+     - lvs of the drawn buffer and bypass blocks, in the runs of ``signoff
+       run`` started 2026-12-25 at 12:50 UTC.
+   * - 35
+     - An OpenROAD routing check inside an analog configuration is judged
+       only as a command bench's figures.
+     - minor
+     - A command bench with no_corners whose rows read the tool's own
+       counts.
+     - Not built yet. It belongs to the views of the whole macro.
+
+6. Changes to the plan
 ----------------------
 
 Two changes to the buffer were made during the first build and a third with

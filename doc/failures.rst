@@ -587,4 +587,121 @@ first rise of en now comes at 30 ns instead of 200 ns, and the run ends
 signoff/gomin.toml wake --corner tt`` started 13:04 UTC took 543 s with
 wake_err_db 0.0152 dB and tran_gain_db 21.08 dB, as before. The linearity
 rows now come ahead of the bypass rows, so the two-tone runs start early,
-and the drawn cells' configurations run beside the macro's.
+and the drawn cells' configurations run beside the macro's. A clean clone's
+``.ci/run`` took 1877 s while other simulations shared the machine (started
+13:15 UTC) and 1234 s alone (started 14:32 UTC), against the 1800 s allowed.
+
+50. Power-down current through the buffer sink
+----------------------------------------------
+
+The ``pd`` bench at ff_hot read 0.668 uA with byp low and 0.673 uA with byp
+high (``signoff sim`` started 2026-12-25 at 12:21 UTC). Ammeters on every
+terminal of the extracted devices, in a copy of that deck, put 370 nA of it
+through rfout, the sink and the footer, and 185 nA through Ld into the
+stage. Mbq's 6.5 nA of leakage held vbs 0.20 V above tail, so the sink units
+were partly on and the footer alone stood off the supply. A longer footer,
+widened to keep its drop, raised the current to 1.52 uA at L 0.18 um and
+3.05 uA at 0.25 um, because an lv NMOS of the kit leaks more at ff_hot as
+its channel grows. A 1 um PMOS, Mvbs, from vbs to vss with its gate on casc
+now pulls vbs to about 0.23 V in power-down, and the sink and the footer
+form a stack of off devices. The sink path falls to 145 nA, and ``pd`` at
+ff_hot reads 0.443 uA and 0.448 uA with byp high (``signoff sim`` started
+14:25 UTC).
+
+51. Buffer sink current low at 1.08 V
+-------------------------------------
+
+With every block extracted, comp_20 read 0.635 dB at ss_cold (sign-off run
+started 2026-12-25 at 12:19 UTC), and the buffer drew 1.70 mA at ss_cold
+against 2.60 mA at tt. At 1.08 V the buffer's p mirror copied its 50 uA with
+Mbp's VSD at 0.62 V and Mbq's at 0.40 V, and at L 0.13 um that difference
+lowered the copy. At the negative peak of a -20 dBm tone rfout reached
+0.093 V, and the sink's current fell from 1.6 to 1.0 mA. Sink units and Mbd
+of 3 um, for a lower VDSsat, read 0.684 dB, because each added um of width
+brings Cgd and drain capacitance to rfout (failure note 25). Mbp and Mbq are
+now 26 um in two fingers at L 0.5 um. ``buf_block`` reads 2.60 mA at tt and
+1.99 mA at ss_cold, and ``tone`` at ss_cold reads comp_20 0.499 dB, a
+margin of 0.50 dB (``signoff sim`` runs started 2026-12-25 at 14:24 and 14:25
+UTC).
+
+52. Tone bench in bypass slowed by M1's NQS states
+--------------------------------------------------
+
+The bypass case of the ``tone`` bench at ss_cold took 445 s in the sign-off
+run started 2026-12-25 at 12:19 UTC, against 106 to 162 s for every other
+tone case. Run alone it took 299 s, 268 s of it for the -5 dBm tone with
+43,367 time points. In a scratch run of the first 8 ns of that tone, 64% of
+the steps were under 0.15 ps, and all of them fell within about 60 ps of a
+negative peak of M1's gate, which Cb swings from -0.23 to +0.34 V in bypass.
+With rfmode=0 on M1's 60 fingers the run took 2,068 points in 10 s against
+14,561 points in 95 s, and itl4 or abstol changed nothing, so the truncation
+error of the NQS charge states (the kit's rfmode=1 turns on PSP's NQS model)
+sets the steps while M1 is driven into accumulation. A smaller gate swing
+cures it, but a 1 pF switched onto the gate by bon lost 4.2 dB of bypass
+gain (-7.93 dB at ss_cold), and a larger gate pull resistor raises the gate
+toward the turn-on of failure note 33. Trapezoidal integration took 171 s
+and would need the agreement of the tone and im3 benches shown again. None
+was kept, because the case stays under ten minutes and every row holds
+(scratch runs of 2026-12-25 between 12:27 and 13:35 UTC).
+
+53. Wide-swing replica with a follower: iref above the supply
+-------------------------------------------------------------
+
+The first attempt at mirror_error on the wide-swing replica generated casc
+in the core from a copy of the cascode (M2c at M2's 23.4 uA/um over a
+triode foot M1c, fed 25 uA by a p mirror), put M2r at M2's density, copied
+the 1.482 ohm of Ls and the 0.097 ohm of the drawn src path in a 47.2 ohm
+Rrep under the replica, and lifted M2r's drain with a 20 um NMOS follower
+from iref to the replica's gates. On the extracted core the mirror read
++1.09 to +3.24%, M1's headroom 0.088 V or more and M2r's 0.226 V or more,
+and the loop's phase margin 56 to 78 degrees (``bias_block`` and a loop
+bench, scratch configuration, runs started 2026-12-25 at 13:10 UTC). The
+iref pin, however, sat one VGS above the bias: 1.026 V at tt and 1.246 V at
+ss_cold with vdd at 1.08 V, which no reference source from vdd can drive.
+With the real generator, casc also reached the fall of fc 18 to 32 mV short
+of its final value, and the injection rows read 1.6 to 3.8 mV against
+1 mV at tt and ff_hot (``wake_block`` started 13:52 UTC). Not merged.
+
+54. Level shifts for the replica's cascode
+------------------------------------------
+
+An NMOS follower down and a PMOS follower up, meant to lift M2r's drain by
+the difference of two VGS, left the node between them at 0.03 to 0.09 V,
+because the PMOS VGS at 100 uA (about 0.47 V) equals the bias. A resistor
+lift through a second replica stack gave a flat 0.22 to 0.27 V against a
+window of 0.224 V at ff_hot and 0.288 V at ss_cold, which leaves no margin
+for the rppd spread (scratch device runs of 2026-12-25 between 13:30 and
+14:00 UTC).
+Neither was kept.
+
+55. Wide-swing replica with a PMOS common-gate lift
+---------------------------------------------------
+
+In the third attempt iref splits between two replica units, each under its
+own cascode. M2r over M1r carries the pin's half, and the other half passes
+a 32 um PMOS, Mlift (source on iref, gate on M2r's drain), into M2b over
+M1b, whose drain is the bias. M2r's VDS is then Mlift's VSG. On the
+extracted core the iref pin sits 0.234 V or more under vdd, the mirror reads
+-2.05 to +2.77%, M1's headroom is 0.087 V or more and M2r's 0.215 V or more,
+and the phase margin is 132 degrees or more with fc open and closed
+(``bias_block`` and loop runs, scratch configuration, started 2026-12-25 at
+14:22 UTC). It still fails in three ways. ``wake_block`` at ss_cold finds no
+operating point (NaN on every node) on the schematic and on the extraction.
+casc is still 15 mV above its final value when fc falls at tt. Each unit
+under its own cascode makes the mismatch worse, a sigma of 4.0 to 4.7% and
+-7.8 to +8.2% over 20 samples at tt. The attempt was not merged, and the
+diode-connected replica stays.
+
+56. Replica size against the mismatch row
+-----------------------------------------
+
+Twenty samples at tt of the first wide-swing attempt read -5.0 to +9.5% with
+a sigma of 3.8%, so one unit spreads about 5.3% and the mirror's sigma is
+5.3% x sqrt(1/N + 1/60) for N units. The largest of 20 samples falls near
+2.2 sigma, so a 90% chance that all 20 hold 5% needs a sigma near 1.8%,
+about ten units at 500 uA behind a 1:5 multiplier from iref, whose own
+mismatch adds. Four units, at about 0.24 mW more at tt, would pass all 20
+samples with a chance near 0.3 only. The power bench read 7.50 mW at tt on
+that attempt against the 7.5 mW budget (scratch run started 2026-12-25 at
+13:11 UTC), so the replica stays at two units and mirror_mismatch stays
+pending.

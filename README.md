@@ -57,49 +57,50 @@ rfout, en, byp, iref, vdd and vss.
 
 The table below gives the worst figure of each row of the specification over
 the corners that the row names, from the run of `signoff run
-signoff/gomin.toml` started on 2026-12-25 at 12:19 UTC, which ended in
-`SIGNOFF OPEN` with every failed row on the pending list. In that run every
-block is the extraction of its layout (capacitance only), so every transistor
-figure below comes from the extracted blocks. The coils and the routes
-between the blocks are lumped and estimated. byp is low in every row of the
-specification. The datasheet gives every corner of every row.
+signoff/gomin.toml` in the CI run of `.ci/run` on a clean clone, started on
+2026-12-25 at 14:32 UTC, which ended in `SIGNOFF OPEN` with every failed row
+on the pending list. In that run every block is the extraction of its layout
+(capacitance only), so every transistor figure below comes from the
+extracted blocks. The coils and the routes between the blocks are lumped
+and estimated. byp is low in every row of the specification. The datasheet
+gives every corner of every row.
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
-| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 19.60 dB | ss_hot | extracted blocks |
-| Noise figure at 2.44 GHz | at most 4 dB | 2.45 dB | ss_hot | extracted blocks |
-| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -18.68 dB | ff_hot | extracted blocks |
+| Voltage gain into 200 fF at 2.44 GHz | at least 12 dB | 19.64 dB | ss_hot | extracted blocks |
+| Noise figure at 2.44 GHz | at most 4 dB | 2.43 dB | ss_hot | extracted blocks |
+| Highest input reflection, 2.40 to 2.48 GHz | at most -8 dB | -18.67 dB | ff_hot | extracted blocks |
 | Active supply power | at most 10 mW | 6.72 mW | tt | extracted blocks |
-| Power-down current, reference off | at most 1 uA | 0.668 uA | ff_hot | extracted blocks |
+| Power-down current, reference off | at most 1 uA | 0.443 uA | ff_hot | extracted blocks |
 | Envelope error from 250 ns after enable | at most 1 dB | 0.017 dB | ss_hot | extracted blocks |
-| Least Rollett K, 0.1 to 10 GHz | at least 1 | 21.4 | ff_hot | extracted blocks |
-| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 19.23 dB (21.08 dB at tt) | ss_hot | extracted blocks |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 21.5 | ff_hot | extracted blocks |
+| Settled transient gain of a -40 dBm tone, whole circuit | at least 12 dB | 19.26 dB (21.09 dB at tt) | ss_hot | extracted blocks |
 | Model gain against the transistors' | at most 0.5 dB | 0.33 dB | ss_cold | model against extracted blocks |
 | Gain under mismatch, 20 samples | at least 12 dB | 21.14 dB | tt sample 5 | extracted blocks |
 | Input reflection under mismatch | at most -8 dB | -19.39 dB | tt sample 5 | extracted blocks |
 | Noise figure under mismatch | at most 4 dB | 1.98 dB | tt sample 5 | extracted blocks |
-| Active power under mismatch | at most 10 mW | 7.17 mW | tt sample 7 | extracted blocks |
-| IIP3, stretch | at least -10 dBm | -4.95 dBm | tt | model |
+| Active power under mismatch | at most 10 mW | 7.37 mW | tt sample 18 | extracted blocks |
+| IIP3, stretch | at least -10 dBm | -4.94 dBm | tt | model |
 | Noise figure at tt, stretch | at most 3 dB | 1.93 dB | tt | extracted blocks |
-| Core noise figure (signoff/gomin_core.toml, run started 12:50 UTC) | at most 4 dB | 1.85 dB | ss_hot | extracted core |
+| Core noise figure (signoff/gomin_core.toml, same CI run) | at most 4 dB | 1.87 dB | ss_hot | extracted core |
 
 The project's own rows in the same run hold the bias settling within 2 mV
 (worst 0.25 mV), the fast-charge switches' R_on C under 3 ns (worst 2.26 ns at
 ss_cold), their charge injection within 1 mV (worst -0.40 mV at ff_hot), the
 pulse within 60 to 150 ns (81.1 to 124.1 ns, and 97.3 to 104.0 ns under
-mismatch) and the model's own gain at 12 dB or more (worst 19.92 dB at
+mismatch) and the model's own gain at 12 dB or more (worst 19.95 dB at
 ss_hot). The replica mirror misses its 5% rows (-11.9% at ss_cold, +23.6% at
 ff_hot, -5.8% to +6.5% under mismatch) and is listed in `signoff/pending`
-after three recorded attempts. The four planted circuit faults were each
+with its recorded attempts. The four planted circuit faults were each
 caught in the same run, each a slip in a drawn block's schematic and its
 layout script together, built by `make netlist gds`:
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
-| wake_rfout_hold_to_vss | rfout's power-down hold drawn as an NMOS to vss | pd_current, 256.8 uA at ff_hot |
-| buf_cvbn_on_in_gain | the buffer's Cvbn wired to the follower's gate | gain, -2.80 dB at ss_hot |
-| buf_cvbn_on_in_model | the same patch | model_own_gain, -2.53 dB at ss_hot |
-| byp_switch_gate_phase | the bypass series switch fed from bon_n | byp_gain, -29.4 dB at ff_cold |
+| wake_rfout_hold_to_vss | rfout's power-down hold drawn as an NMOS to vss | pd_current, 256.7 uA at ff_hot |
+| buf_cvbn_on_in_gain | the buffer's Cvbn wired to the follower's gate | gain, -2.79 dB at ss_hot |
+| buf_cvbn_on_in_model | the same patch | model_own_gain, -2.49 dB at ss_hot |
+| byp_switch_gate_phase | the bypass series switch fed from bon_n | byp_gain, -29.5 dB at ff_cold |
 
 The linearity rows of the project's own in the same run are given below.
 The im3 bench drives the whole macro with two tones of -35 dBm at 2.44 and
@@ -108,9 +109,9 @@ every corner (section 6 of the datasheet gives every corner).
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
-| iip3_tran, IIP3 from two tones | at least -10 dBm | -5.51 dBm | tt | extracted blocks |
-| comp_20, gain lost at -20 dBm against -40 dBm | at most 1 dB | 0.63 dB | ss_cold | extracted blocks |
-| model_iip3, model IIP3 against the transistors' | at most 2 dB | 0.55 dB | tt | model against extracted blocks |
+| iip3_tran, IIP3 from two tones | at least -10 dBm | -5.50 dBm | tt | extracted blocks |
+| comp_20, gain lost at -20 dBm against -40 dBm | at most 1 dB | 0.50 dB | ss_cold | extracted blocks |
+| model_iip3, model IIP3 against the transistors' | at most 2 dB | 0.56 dB | tt | model against extracted blocks |
 
 The bypass rows of the same run are given below. Each row's bench runs with
 byp high, except byp_switch, whose bench switches byp both ways. Section 7 of
@@ -118,36 +119,36 @@ the datasheet gives every corner.
 
 | Row | Limit | Least | Greatest | Run |
 |-----|-------|-------|----------|-----|
-| byp_gain, bypass gain at 2.44 GHz | -6 to -2 dB | -4.53 dB (ff_hot) | -3.76 dB (ss_cold) | sp bypass=1, every corner |
-| byp_s11, highest S11 in bypass, 2.40 to 2.48 GHz | at most -8 dB | -19.57 dB (ff_cold) | -12.21 dB (ss_hot) | sp bypass=1, every corner |
-| byp_k, least Rollett K in bypass | at least 1 | 66.0 (ss_cold) | 76.2 (ff_hot) | sp bypass=1, every corner |
-| byp_nf, NF in bypass at 2.44 GHz | at most 18 dB | 12.24 dB (ff_cold) | 14.94 dB (ss_hot) | noise bypass=1, every corner |
-| byp_comp, gain lost at -5 dBm against -40 dBm | -1 to 1 dB | -0.15 dB (tt) | 0.40 dB (ff_hot) | tone bypass=1 strong_dbm=-5, every corner |
-| byp_iip3, IIP3 in bypass from two tones of -20 dBm | at least 5 dBm | 12.60 dBm | 12.60 dBm | im3 bypass=1 pair_dbm=-20, tt |
-| byp_power, supply power in bypass | at most 4 mW | 2.90 mW | 2.90 mW | power bypass=1, tt |
-| pd_byp, power-down current with byp high | at most 1 uA | 0.673 uA | 0.673 uA | pd bypass=1, ff_hot |
+| byp_gain, bypass gain at 2.44 GHz | -6 to -2 dB | -4.56 dB (ff_hot) | -3.69 dB (ss_cold) | sp bypass=1, every corner |
+| byp_s11, highest S11 in bypass, 2.40 to 2.48 GHz | at most -8 dB | -19.57 dB (ff_cold) | -12.22 dB (ss_hot) | sp bypass=1, every corner |
+| byp_k, least Rollett K in bypass | at least 1 | 65.3 (ss_cold) | 76.9 (ff_hot) | sp bypass=1, every corner |
+| byp_nf, NF in bypass at 2.44 GHz | at most 18 dB | 12.23 dB (ff_cold) | 14.80 dB (ss_hot) | noise bypass=1, every corner |
+| byp_comp, gain lost at -5 dBm against -40 dBm | -1 to 1 dB | -0.14 dB (ss_hot) | 0.40 dB (ff_hot) | tone bypass=1 strong_dbm=-5, every corner |
+| byp_iip3, IIP3 in bypass from two tones of -20 dBm | at least 5 dBm | 12.37 dBm | 12.37 dBm | im3 bypass=1 pair_dbm=-20, tt |
+| byp_power, supply power in bypass | at most 4 mW | 2.88 mW | 2.88 mW | power bypass=1, tt |
+| pd_byp, power-down current with byp high | at most 1 uA | 0.448 uA | 0.448 uA | pd bypass=1, ff_hot |
 | byp_switch, envelope error from 250 ns after byp changes | at most 1 dB | 0.013 dB (ff_hot) | 0.017 dB (tt) | byp_switch, every corner |
-| model_byp_gain, model bypass gain against the transistors' | at most 0.5 dB | 0.008 dB (ff_hot) | 0.096 dB (ss_cold) | model, every corner |
+| model_byp_gain, model bypass gain against the transistors' | at most 0.5 dB | 0.022 dB (ff_hot) | 0.080 dB (ss_hot) | model, every corner |
 
 Each drawn cell has a configuration of its own, which runs drc, lvs and one
-row on that cell alone at the five corners. The runs of `signoff run` on the
-four configurations, started on 2026-12-25 at 12:50 UTC, each ended in
-`SIGNOFF PASS`, with zero DRC errors, an LVS match and the cell's planted
-layout fault caught. The rows of the three new configurations are the
-project's own, and the table below gives them with each cell's area.
+row on that cell alone at the five corners. In the same CI run the four
+configurations each ended in `SIGNOFF PASS`, with zero DRC errors, an LVS
+match and the cell's planted layout fault caught. The rows of the three new
+configurations are the project's own, and the table below gives them with
+each cell's area.
 
 | Cell | Area | Wiring | Row | Limit | Least | Greatest |
 |------|------|--------|-----|-------|-------|----------|
-| gomin_core | 16,363 um2 | 281 fF | nf_core, core NF with the Q-15 coils | at most 4 dB | 1.18 dB | 1.85 dB (ss_hot) |
+| gomin_core | 16,363 um2 | 281 fF | nf_core, core NF with the Q-15 coils | at most 4 dB | 1.18 dB | 1.87 dB (ss_hot) |
 | gomin_wake | 6,050 um2 | 411 fF | fc_pulse, fast-charge pulse width | 60 to 150 ns | 81.1 ns (ff_cold) | 124.1 ns (ss_hot) |
-| gomin_buf | 4,988 um2 | 131 fF | buf_gain, follower gain into 200 fF | at least -2.5 dB | -2.30 dB (ss_hot) | -1.91 dB (ff_cold) |
-| gomin_byp | 2,990 um2 | 80 fF | path_loss, gin to drn in bypass | 6.0 to 9.4 dB | 7.61 dB (ss_cold) | 8.05 dB (ff_hot) |
+| gomin_buf | 5,446 um2 | 140 fF | buf_gain, follower gain into 200 fF | at least -2.5 dB | -2.26 dB (ss_hot) | -1.92 dB (ff_cold) |
+| gomin_byp | 2,990 um2 | 80 fF | path_loss, gin to drn in bypass | 6.0 to 9.4 dB | 7.62 dB (tt) | 8.04 dB (ff_hot) |
 
 The buffer's limit is the follower's share of the gain budget (A_f 0.75).
 The bypass path's window is what keeps byp_gain within -6 to -2 dB at every
 corner, given the step from the incident wave to gin and the follower's gain,
-which the sp bench reads together at 3.48 to 3.92 dB in bypass in the
-sign-off run of 12:19 UTC.
+which the sp bench reads together at 3.46 to 4.00 dB in bypass in the same
+run.
 
 ![gomin_core layout](doc/figures/gomin_core.png)
 ![gomin_wake layout](doc/figures/gomin_wake.png)
