@@ -551,7 +551,8 @@ run started 2026-12-25 at 07:47 UTC). The figures below are drawn by
 
 The table below gives each block's share of F - 1 at 2.44 GHz, from ngspice's
 per-source .noise listing of the ``noise`` bench at tt and ss_hot (``make
-noise-contributions``, runs started 2026-12-24 at 16:01 UTC, recorded in
+noise-contributions``, runs started 2026-12-25 at 15:00 UTC on every block's
+extraction, recorded in
 ``runs/noise_contributions.md``). Each source is referred to the input and
 divided by the noise of the 50 ohm source at 290 K, so the shares add up to
 F - 1. Capacitors, the coils' inductors and the ideal bench sources make no
@@ -567,64 +568,69 @@ noise in the listing, so the reference current's noise is not in it.
      - ss_hot, F - 1
      - ss_hot, share
    * - Input device M1, 60 fingers
-     - 0.1905
-     - 35.5 %
-     - 0.2416
-     - 33.4 %
+     - 0.1990
+     - 35.6 %
+     - 0.2594
+     - 34.5 %
    * - Input coil Lg
-     - 0.0952
-     - 17.8 %
-     - 0.1136
-     - 15.7 %
-   * - Output buffer
-     - 0.0666
-     - 12.4 %
-     - 0.1205
-     - 16.7 %
-   * - Tank resistor Rp
-     - 0.0551
-     - 10.3 %
-     - 0.0688
-     - 9.5 %
+     - 0.1143
+     - 20.4 %
+     - 0.1364
+     - 18.2 %
    * - Cascode M2
-     - 0.0507
-     - 9.4 %
-     - 0.0763
+     - 0.0560
+     - 10.0 %
+     - 0.0840
+     - 11.2 %
+   * - Tank resistor Rp
+     - 0.0548
+     - 9.8 %
+     - 0.0695
+     - 9.3 %
+   * - Output buffer
+     - 0.0374
+     - 6.7 %
+     - 0.0798
      - 10.6 %
-   * - Load coil Ld
-     - 0.0273
-     - 5.1 %
-     - 0.0377
-     - 5.2 %
-   * - Source coil Ls
-     - 0.0215
-     - 4.0 %
-     - 0.0254
-     - 3.5 %
    * - Wake block
-     - 0.0208
-     - 3.9 %
-     - 0.0267
-     - 3.7 %
+     - 0.0343
+     - 6.1 %
+     - 0.0397
+     - 5.3 %
+   * - Load coil Ld
+     - 0.0289
+     - 5.2 %
+     - 0.0405
+     - 5.4 %
+   * - Source coil Ls
+     - 0.0165
+     - 3.0 %
+     - 0.0192
+     - 2.6 %
    * - Bias network
-     - 0.0083
-     - 1.5 %
-     - 0.0110
-     - 1.5 %
+     - 0.0142
+     - 2.6 %
+     - 0.0182
+     - 2.4 %
+   * - Bypass block
+     - 0.0030
+     - 0.5 %
+     - 0.0037
+     - 0.5 %
    * - Other (MIM series resistance, extraction's floating-net resistors)
      - 0.0006
      - 0.1 %
      - 0.0008
      - 0.1 %
    * - Total, F - 1
-     - 0.5365
+     - 0.5590
      - 100 %
-     - 0.7224
+     - 0.7511
      - 100 %
    * - NF
-     - 1.87 dB
+     - 1.93 dB
      -
-     - 2.36 dB
+     - 2.43 dB
      -
 
 The input device and Lg's loss dominate, as the sizing for least noise factor

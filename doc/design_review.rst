@@ -402,8 +402,10 @@ diode-connected replica with casc at vdd, and mirror_error stays pending.
      - With casc at vdd from the wake block's driver, the ``wake_block``
        bench reads casc at 90% of vdd 2.1 to 4.7 ns after en, against a
        pulse of 81 ns or more (sign-off run started 2026-12-25 at 12:19
-       UTC). The generated casc of the attempts was 15 to 32 mV late
-       (failure notes 53 and 55).
+       UTC). The bench now also prints casc at the fall of fc against its
+       final value, which reads 1.32 V with no residue at ff_hot (run
+       started 15:12 UTC). The generated casc of the attempts was 15 to
+       32 mV late (failure notes 53 and 55).
    * - 34
      - The kit's cap_cmim generator stops at 30 um a side, so the buffer's
        Cvbn and the bypass block's Cc cannot be drawn as one device.

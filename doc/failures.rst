@@ -568,7 +568,10 @@ deck at that corner met the same failure and fallback. The bench's rows at
 ss_cold read as at the other corners (gate_settle 0.012 mV, vfilt_settle
 0.007 mV), and the pulse of the first enable (123.2 ns) equals that of the
 later ones to 1 ps, because the deck starts in power-down and the first enable
-comes at 50 ns. The cause was not found in this work.
+comes at 50 ns. The cause was not found in this work. In the CI run started
+14:32 UTC, after the buffer's changes of failure notes 50 and 51, the same
+operating point converged by gmin stepping at every corner, and signoff gave
+no note.
 
 49. Wake bench over ten minutes a corner
 ----------------------------------------

@@ -36,6 +36,7 @@ GROUPS = [
     ("bias",   "Bias network (gomin_bias)"),
     ("wake",   "Wake block"),
     ("buffer", "Output buffer"),
+    ("bypass", "Bypass block (gomin_byp)"),
     ("other",  "Other"),
 ]
 GROUP_NAMES = dict(GROUPS)
@@ -44,7 +45,8 @@ DUT             = "xdut"
 CORE            = "xcore"
 CORE_CELL       = "gomin_core"
 SOURCE_RESISTOR = "rsrc"
-MACRO_BLOCKS    = {"xls": "ls", "xlg": "lg", "xld": "ld", "xwake": "wake", "xbuf": "buffer"}
+MACRO_BLOCKS    = {"xls": "ls", "xlg": "lg", "xld": "ld", "xwake": "wake", "xbuf": "buffer",
+                   "xbyp": "bypass"}
 STAGE_DEVICES   = {"xm1": "m1", "xm2": "m2", "xrp": "rp"}
 
 ELEMENT_KINDS   = {"r": "resistor", "c": "capacitor", "l": "inductor",
@@ -498,10 +500,10 @@ def record(runs, started, schematic_path):
         f"`make noise-contributions` ran the noise bench (benches/noise.sp) at "
         f"{' and '.join(corners)}, starting at {started} UTC, each run as one "
         f"`signoff sim signoff/gomin.toml noise` with no mismatch samples. The netlist is "
-        f"the bench's own: the drawn core {CORE_CELL} as extracted by Magic (cells.spice "
-        f"of each run), the wake and buffer blocks from their schematics "
-        f"(build/xschem/gomin_wake.spice and gomin_buf.spice), and the top level with the "
-        f"Q-15 coils from spice/gomin_macro.spice and spice/gomin_coil.spice. After its "
+        f"the bench's own: the drawn core {CORE_CELL} and the drawn wake, buffer and "
+        f"bypass blocks as extracted by Magic (cells.spice of each run), and the top level "
+        f"with the Q-15 coils from spice/gomin_macro.spice and spice/gomin_coil.spice. "
+        f"After its "
         f"2.0 to 3.0 GHz sweep the bench runs a second .noise at 2.44 GHz alone and prints "
         f"ngspice's per-source listing into {LISTING}, in the run folders "
         f"{' and '.join(str(run.folder) for run in runs)}. The drawn core's devices are "

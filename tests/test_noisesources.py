@@ -101,6 +101,15 @@ def test_source_in_no_group_fails(tmp_path, capsys):
     assert "r.xdut.rx falls in no group" in err
 
 
+def test_bypass_block_source_lands_in_its_group():
+    group, label = noisesources.group_of("listing", "n.xdut.xbyp.x0.nsg13_lv_nmos",
+                                         ("xdut", "xbyp", "x0"), None, {})
+    assert (group, label) == ("bypass", "")
+    group, _ = noisesources.group_of("listing", "n.xdut.xbuf.x0.nsg13_lv_nmos",
+                                     ("xdut", "xbuf", "x0"), None, {})
+    assert group == "buffer"
+
+
 def test_source_in_two_groups_fails(tmp_path, capsys):
     # A casc decoupling capacitor in both blocks: the drawn one matches either.
     folder, core = copy_run(tmp_path)

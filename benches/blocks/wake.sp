@@ -94,8 +94,11 @@ let vfilt_e = vfilt_off/exp(1)
 meas tran gate_pull_s  trig v(en) val=$&half fall=1 td=1050n targ v(x1.gate)  val=$&gate_e  fall=1 td=1050n
 meas tran vfilt_pull_s trig v(en) val=$&half fall=1 td=1050n targ v(x1.vfilt) val=$&vfilt_e fall=1 td=1050n
 
-* casc rise and timing node reset
+* casc rise, casc at the fall of fc against its final value, timing node reset
 meas tran casc_s  trig v(en) val=$&half rise=1 td=40n  targ v(x1.casc) val=$&ninety rise=1 td=40n
+meas tran casc_at_fc_v      find v(x1.casc) at=$&t_fall
+meas tran casc_at_fc_last_v find v(x1.casc) at=$&t_fall_last
+meas tran casc_final_v      find v(x1.casc) at=2599n
 meas tran reset_s trig v(en) val=$&half fall=1 td=300n targ v(x1.xwake.ts) val=$&tenth fall=1 td=300n
 
 let fc_ns = fc_s*1e9
@@ -113,6 +116,8 @@ let gate_residue_mv = (gate_first - gate_final)*1e3
 let sink_residue_mv = (sink_first - sink_final)*1e3
 let rfout_residue_mv = (rfout_first - rfout_final)*1e3
 let casc_ns = casc_s*1e9
+let casc_residue_mv = (casc_at_fc_v - casc_final_v)*1e3
+let casc_residue_last_mv = (casc_at_fc_last_v - casc_final_v)*1e3
 let reset_ns = reset_s*1e9
 let gate_pull_ns = gate_pull_s*1e9
 let vfilt_pull_ns = vfilt_pull_s*1e9
@@ -132,6 +137,9 @@ print gate_final
 print sink_residue_mv
 print rfout_residue_mv
 print casc_ns
+print casc_at_fc_v
+print casc_residue_mv
+print casc_residue_last_mv
 print reset_ns
 print gate_pull_ns
 print vfilt_pull_ns
