@@ -175,9 +175,9 @@ The interface must meet three conditions:
 
 * vdd must be valid before en rises. With en already high while vdd ramps
   from 0 V over 1 us, the fast-charge pulse is spent before the supply is in
-  range, and the envelope misses the 1 dB wake limit by 46.6 to 79.3 dB at
+  range, and the envelope misses the 1 dB wake limit by 50.3 to 72.3 dB at
   the crossings of ``make crossings`` (``runs/crossings.md``, runs started
-  on 2026-12-24 at 12:40 UTC). That case is outside these conditions. With
+  on 2026-12-25 at 15:24 UTC). That case is outside these conditions. With
   vdd valid first, the wake row holds at every corner (section 5).
 * iref must be valid no later than the rising edge of en, because the
   fast-charge pulse charges the bias filter from the replica.
