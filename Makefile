@@ -44,7 +44,7 @@ gds: $(GDS)
 
 # Magic runs in a fresh folder of its own, because a stale generated cell on
 # disk would be loaded in place of a new one
-build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+build/gds/%.gds: layout/%.tcl layout/shared/draw.tcl layout/extblock.py
 	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*.tcl) > magic.log 2>&1
 	$(if $(filter $*,$(RPPD_LAYOUTS)),$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*/$*.gds)

@@ -708,3 +708,13 @@ samples with a chance near 0.3 only. The power bench read 7.50 mW at tt on
 that attempt against the 7.5 mW budget (scratch run started 2026-12-25 at
 13:11 UTC), so the replica stays at two units and mirror_mismatch stays
 pending.
+
+57. First DRC of the buffer with Mvbs
+-------------------------------------
+
+The buffer's first drc after Mvbs and the longer p mirror were drawn failed
+M2.d and M3.d, the least metal area, on the small via stacks that carry
+Mvbs's gate down to the footer's gate line (``signoff run
+signoff/gomin_buf.toml`` started 2026-12-25 at 13:53 UTC, in a working copy).
+The via pads were grown, and the run of 14:11 UTC was clean. In the CI run
+started 15:55 UTC gomin_buf passed drc and lvs with 5,446 um2.

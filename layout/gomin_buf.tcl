@@ -7,7 +7,7 @@
 load gomin_buf -silent
 box values 0 0 0 0
 
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] shared draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Sink row: dummy, 25 sink units, Mbd, 25 sink units, dummy
@@ -16,11 +16,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Even strips of a half are out, odd strips are tail. The halves share one
 # orientation, so their centroid is Mbd's.
 set gap  1.0
-set xdl  0.0
-set xa   [expr {$xdl + 0.81 + $gap}]
-set xm   [expr {$xa + 13.05 + $gap}]
-set xb   [expr {$xm + 0.81 + $gap}]
-set xdr  [expr {$xb + 13.05 + $gap}]
+lassign [row_x 0.0 $gap 0.81 13.05 0.81 13.05 0.81] xdl xa xm xb xdr
 
 set mos {l 0.13 guard 0 conn_gates 1 viasrc 0 viagate 0 topc 1 botc 0}
 place dummy_left  sg13_lv_nmos $xdl 0 w 2 nf 1  viadrn 0   {*}$mos
@@ -133,12 +129,7 @@ rect metal2 -9.3 -10.7 2.46 -10.1
 # Substrate tie ring around every N+ region, the one ground
 # ------------------------------------------------------------------------------
 
-set ring {-2.1 -11.6 34.5 11.0}
-lassign $ring rx1 ry1 rx2 ry2
-tie $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]
-tie $rx1 [expr {$ry2 - 0.6}] $rx2 $ry2
-tie $rx1 $ry1 [expr {$rx1 + 0.6}] $ry2
-tie [expr {$rx2 - 0.6}] $ry1 $rx2 $ry2
+tie_ring -2.1 -11.6 34.5 11.0
 
 # ------------------------------------------------------------------------------
 # P mirror: Mbp, Mbq and Mvbs in one well, west of the ring

@@ -7,7 +7,7 @@
 load gomin_byp -silent
 box values 0 0 0 0
 
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] shared draw.tcl]
 
 # Via array from metal level lo to hi over one box, for paths in series with
 # the RF signal, where a single 20 ohm cut would add to Rs or Rsh

@@ -7,7 +7,7 @@
 load gomin_core -silent
 box values 0 0 0 0
 
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] shared draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Transistor row: dummy, M1 half, replica, M1 half, dummy
@@ -16,11 +16,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # M1 units share their source and drain diffusions; even strips are src,
 # odd strips are the stack node, so each stack strip serves two fingers.
 set gap    1.0
-set xdl    0.0
-set xa     [expr {$xdl + 0.81 + $gap}]
-set xr     [expr {$xa + 15.6 + $gap}]
-set xb     [expr {$xr + 1.32 + $gap}]
-set xdr    [expr {$xb + 15.6 + $gap}]
+lassign [row_x 0.0 $gap 0.81 15.6 1.32 15.6 0.81] xdl xa xr xb xdr
 set rowtop [expr {$xdr + 0.81}]
 
 set mos {l 0.13 guard 0 conn_gates 1 viasrc 0}
@@ -125,12 +121,7 @@ foreach x0 [list $xdl $xdr] {
 # Substrate tie ring around every N+ region, the one ground
 # ------------------------------------------------------------------------------
 
-set ring {-2.0 -3.5 40.1 16.2}
-lassign $ring rx1 ry1 rx2 ry2
-tie $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]
-tie $rx1 [expr {$ry2 - 0.6}] $rx2 $ry2
-tie $rx1 $ry1 [expr {$rx1 + 0.6}] $ry2
-tie [expr {$rx2 - 0.6}] $ry1 $rx2 $ry2
+tie_ring -2.0 -3.5 40.1 16.2
 
 # ------------------------------------------------------------------------------
 # MIM capacitors: MIM over metal5, top plate on TopMetal1

@@ -7,7 +7,7 @@
 load gomin_wake -silent
 box values 0 0 0 0
 
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] shared draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Local primitives

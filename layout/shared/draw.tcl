@@ -7,6 +7,17 @@
 proc strip {x0 k} { return [expr {$x0 + 0.15 + 0.51 * $k}] }
 proc pstrip {x0 k} { return [expr {$x0 + 0.46 + 0.51 * $k}] }
 
+# x of each box in a row, left to right, with gap between boxes of these widths
+proc row_x {x0 gap args} {
+    set xs {}
+    set x $x0
+    foreach width $args {
+        lappend xs $x
+        set x [expr {$x + $width + $gap}]
+    }
+    return $xs
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
@@ -47,6 +58,14 @@ proc tie {x1 y1 x2 y2} {
     rect psd    $x1 $y1 $x2 $y2
     rect psc    [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
     rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Substrate tie ring of 0.6 um strips on the box's four edges
+proc tie_ring {x1 y1 x2 y2} {
+    tie $x1 $y1 $x2 [expr {$y1 + 0.6}]
+    tie $x1 [expr {$y2 - 0.6}] $x2 $y2
+    tie $x1 $y1 [expr {$x1 + 0.6}] $y2
+    tie [expr {$x2 - 0.6}] $y1 $x2 $y2
 }
 
 # N-well tie strip: nSD, contacts and Metal1 over one box

@@ -221,7 +221,7 @@ The sources are laid out as the table below shows.
 | `xschem/` | Leaf schematics and symbols: gomin_lna, gomin_bias, gomin_wake, gomin_buf, gomin_byp |
 | `spice/` | `gomin.spice` (includes), `gomin_macro.spice` (top level with its routes), `gomin_core.spice` (drawn core) and `gomin_coil.spice` (Q-15 coil), hand-written |
 | `model/` | `gomin.va`, the Verilog-A model for OpenVAF |
-| `layout/` | One Magic script a drawn cell (`gomin_core.tcl`, `gomin_wake.tcl`, `gomin_buf.tcl`, `gomin_byp.tcl`), the drawing primitives that they share (`draw.tcl`), `extblock.py` (adds the EXTBlock layer that Magic leaves out) and `picture.py` (layout figures) |
+| `layout/` | One Magic script a drawn cell (`gomin_core.tcl`, `gomin_wake.tcl`, `gomin_buf.tcl`, `gomin_byp.tcl`), the drawing primitives that they share (`shared/draw.tcl`), `extblock.py` (adds the EXTBlock layer that Magic leaves out) and `picture.py` (layout figures) |
 | `benches/` | Row benches (sp, noise, power, pd, wake, im3, tone, byp_switch), block benches in `benches/blocks/` and the model's own decks in `benches/model/` |
 | `gomin/` | Noise tool, IC sweep, post scripts (the linearity one is `im3.py`), the model fit and bench (`model.py`, `modelbench.py`) and the record and datasheet scripts |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
