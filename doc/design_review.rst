@@ -420,6 +420,13 @@ diode-connected replica with casc at vdd, and mirror_error stays pending.
      - A command bench with no_corners whose rows read the tool's own
        counts.
      - Not built yet. It belongs to the views of the whole macro.
+   * - 36
+     - The datasheet's linearity table, from runs before the drawn blocks,
+       did not say so.
+     - minor
+     - Its introduction names that build and gives the drawn blocks'
+       sign-off figures.
+     - Datasheet section 6, from the CI run started 2026-12-25 at 14:32 UTC.
 
 6. Changes to the plan
 ----------------------

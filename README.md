@@ -105,7 +105,7 @@ layout script together, built by `make netlist gds`:
 The linearity rows of the project's own in the same run are given below.
 The im3 bench drives the whole macro with two tones of -35 dBm at 2.44 and
 2.45 GHz at tt, and the tone bench with one tone at -40 and at -20 dBm at
-every corner (section 6 of the datasheet gives every corner).
+every corner (section 5 of the datasheet gives every corner).
 
 | Row | Limit | Worst | Where | Netlist |
 |-----|-------|-------|-------|---------|
